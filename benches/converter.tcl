@@ -1,0 +1,399 @@
+# ------------------------------------------------------------------------------
+# converter.tcl  whole-converter transient with the logic co-simulated
+# ------------------------------------------------------------------------------
+
+set converter_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $converter_root scripts measure.tcl]
+
+namespace eval converter {
+    variable root $::converter_root
+    variable period 50e-9
+    variable start  5e-9
+    variable ideal  {8 24 40 56 72 88 104 120 136 152 168 184 200 216 232 248}
+    variable latency 5
+}
+
+# ------------------------------------------------------------------------------
+# corner and files
+# ------------------------------------------------------------------------------
+# Under signoff the header, netlist and run folder come from the environment. By
+# hand, --corner tt builds the typical header and runs in build/convert/tt, or
+# in the folder that --dir names.
+
+proc converter::setup {argv} {
+    variable root
+    set options [dict create corner "" print 0 dir [file join $root build convert tt]]
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        switch -- [lindex $argv $i] {
+            --corner      { dict set options corner [lindex $argv [incr i]] }
+            --dir         { dict set options dir [file normalize [lindex $argv [incr i]]] }
+            --print-codes { dict set options print 1 }
+            default       { error "unknown option [lindex $argv $i]" }
+        }
+    }
+
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDC SIGNOFF_VREF SIGNOFF_CORNER} {
+            if {![info exists ::env($name)]} {
+                error "$name is not set"
+            }
+        }
+        dict set options dir     $::env(SIGNOFF_DIR)
+        dict set options header  $::env(SIGNOFF_HEADER)
+        dict set options netlist $::env(SIGNOFF_NETLIST)
+        dict set options vdd     $::env(SIGNOFF_VDD)
+        dict set options vddc    $::env(SIGNOFF_VDDC)
+        dict set options vref    $::env(SIGNOFF_VREF)
+        dict set options corner  $::env(SIGNOFF_CORNER)
+        return $options
+    }
+
+    if {[dict get $options corner] ne "tt"} {
+        error "by hand only --corner tt is known; other corners run under signoff"
+    }
+    set dir [dict get $options dir]
+    file mkdir $dir
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts $channel "* typical corner, written by converter.tcl"
+    puts $channel ".lib $models/cornerMOSlv.lib mos_tt"
+    puts $channel ".lib $models/cornerCAP.lib cap_typ"
+    puts $channel ".option seed=1 method=gear reltol=1e-4"
+    puts $channel ".temp 27"
+    puts $channel ".param vdd=1.2"
+    puts $channel ".param vddc=1.2"
+    puts $channel ".param vref=0.5"
+    close $channel
+
+    set init [file join $dir .spiceinit]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $init
+    set channel [open $init a]
+    puts $channel "set num_threads=1"
+    close $channel
+    set ::env(PDK) ihp-sg13g2
+    set ::env(SPICE_USERINIT_DIR) $dir
+
+    dict set options header  $header
+    dict set options netlist ""
+    dict set options vdd     1.2
+    dict set options vddc    1.2
+    dict set options vref    0.5
+    return $options
+}
+
+# ------------------------------------------------------------------------------
+# stimulus
+# ------------------------------------------------------------------------------
+
+proc converter::time_of {periods} {
+    variable period
+    variable start
+    expr {$start + $periods * $period}
+}
+
+# Differential input of an ideal code's centre. Code c covers
+# (c - 128) to (c - 127) LSB, with 1 LSB = 2 vref / 256.
+proc converter::centre {code vref} {
+    expr {($code - 127.5) * 2.0 * $vref / 256.0}
+}
+
+# Input levels, one per period: level k is applied in the p2 before sample
+# first + k, so it has settled when p1 samples it.
+proc converter::input_pwl {levels first sign vcm} {
+    variable period
+    set points [list 0 [expr {$vcm + $sign * 0.5 * [lindex $levels 0]}]]
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        set level [lindex $levels $index]
+        set previous [lindex $points end]
+        if {$level == [lindex $levels [expr {$index - 1}]]} { continue }
+        set t [expr {[time_of [expr {$first + $index}]] - 0.4 * $period}]
+        lappend points $t $previous [expr {$t + 0.5e-9}] [expr {$vcm + $sign * 0.5 * $level}]
+    }
+    return $points
+}
+
+# Square ripple of 50 mVpp at 3.1 MHz with 2 ns edges, from a given time on.
+proc converter::ripple_pwl {from to} {
+    set half [expr {0.5 / 3.1e6}]
+    set edge 2e-9
+    set points [list 0 0 $from 0]
+    set level 0.025
+    set t $from
+    while {$t < $to} {
+        set previous [lindex $points end]
+        lappend points [expr {$t + $edge}] $level
+        set t [expr {$t + $half}]
+        lappend points $t $level
+        set level [expr {-$level}]
+    }
+    return $points
+}
+
+proc converter::pwl_text {points} {
+    set words {}
+    foreach {t v} $points {
+        lappend words [format "%.6g %.6g" $t $v]
+    }
+    return "pwl([join $words { }])"
+}
+
+# ------------------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------------------
+
+# Trapezoidal integration at reltol=5e-3, in place of the block benches' gear at
+# reltol=1e-4. On the static bench at tt, reltol=2e-3 and 5e-3 gave the same
+# codes (doc/failures/whole_converter_run_time.md gives the runs and times).
+proc converter::options {} {
+    return "method=trap reltol=5e-3"
+}
+
+# The common-mode loops and the residues start near their settled levels.
+proc converter::nodesets {} {
+    set lines {}
+    for {set stage 1} {$stage <= 6} {incr stage} {
+        lappend lines ".nodeset v(xadc.xs$stage.xmdac.ctrl)=0.34 v(xadc.r${stage}p)=0.55 v(xadc.r${stage}n)=0.55"
+    }
+    return $lines
+}
+
+proc converter::bus {name low high {suffix ""}} {
+    set names {}
+    for {set i $high} {$i >= $low} {incr i -1} {
+        lappend names $name$i$suffix
+    }
+    return $names
+}
+
+proc converter::deck {options title body} {
+    variable root
+    set dir [dict get $options dir]
+
+    # ngspice lowers the case of sim_args, so the image is linked under a plain name.
+    set image [file join $root build logic bripipe_logic.vvp]
+    if {![file readable $image]} {
+        error "$image is missing; run make rtl"
+    }
+    file delete -force [file join $dir logic.vvp]
+    file link -symbolic [file join $dir logic.vvp] $image
+
+    set dec  [bus dec 0 14]
+    set ctl  [bus ctl 0 20]
+    set code [bus code 0 7]
+    set lines {}
+    lappend lines "* $title"
+    lappend lines ".include [dict get $options header]"
+    if {[dict get $options netlist] ne ""} {
+        lappend lines ".include [dict get $options netlist]"
+    }
+    lappend lines ".include [file join $root spice bripipe.spice]"
+    lappend lines ".option [dict get $body options]"
+    lappend lines ""
+    lappend lines "* converter"
+    lappend lines "xadc vdda vddc 0 vinp vinn refp refn vcm ibias clk"
+    lappend lines "+ [lreverse $dec]"
+    lappend lines "+ [lreverse $ctl]"
+    lappend lines "+ lclk bripipe"
+    lappend lines ""
+    lappend lines "* supplies, references and clock through their source impedances"
+    lappend lines "vsupa  vdda_src 0 dc {vdd}"
+    lappend lines "vripple vdda_src vdda_rip [dict get $body ripple]"
+    lappend lines "rsupa  vdda_rip vdda 0.2"
+    lappend lines "vsupc  vddc_src 0 dc {vddc}"
+    lappend lines "rsupc  vddc_src vddc 0.2"
+    lappend lines "vcmsrc vcm_src 0 dc 0.55"
+    lappend lines "rvcm   vcm_src vcm 10"
+    lappend lines "vrefp  refp_src 0 dc {0.55 + vref / 2}"
+    lappend lines "rrefp  refp_src refp_l 10"
+    lappend lines "lrefp  refp_l refp 1n"
+    lappend lines "vrefn  refn_src 0 dc {0.55 - vref / 2}"
+    lappend lines "rrefn  refn_src refn_l 10"
+    lappend lines "lrefn  refn_l refn 1n"
+    lappend lines "ibias  vdda_src ibias dc 10u"
+    lappend lines "rbias  vdda_src ibias 10meg"
+    lappend lines "vclk   clk_src 0 pulse(0 {vddc} 4.75n 0.5n 0.5n 24.5n 50n)"
+    lappend lines "rclk   clk_src clk 50"
+    lappend lines "vinps  vinp_src 0 [dict get $body vinp]"
+    lappend lines "rinp   vinp_src vinp 50"
+    lappend lines "vinns  vinn_src 0 [dict get $body vinn]"
+    lappend lines "rinn   vinn_src vinn 50"
+    lappend lines "vrstn  rst_n 0 [dict get $body rst_n]"
+    lappend lines "vcals  cal_start 0 [dict get $body cal_start]"
+    lappend lines ""
+    lappend lines "* logic through d_cosim and Icarus"
+    lappend lines ".model logic_in  adc_bridge(in_low={vddc/2} in_high={vddc/2} rise_delay=10p fall_delay=10p)"
+    lappend lines ".model logic_out dac_bridge(out_low=0 out_high={vddc} out_undef=0 t_rise=100p t_fall=100p)"
+    lappend lines ".model logic_sim d_cosim(simulation=\"ivlng\" sim_args=\[\"./logic.vvp\"\] delay=100p)"
+    # Code and busy stay digital and are written as a VCD, so they add no
+    # analog breakpoints.
+    set inputs [concat lclk rst_n cal_start $dec]
+    set digital_in [lmap name $inputs {string cat $name _d}]
+    set digital_ctl [lmap name $ctl {string cat $name _d}]
+    set digital_code [lmap name [concat $code cal_busy] {string cat $name _d}]
+    lappend lines "alogic_in  \[$inputs\] \[$digital_in\] logic_in"
+    lappend lines "alogic     \[$digital_in\] \[$digital_ctl $digital_code\] logic_sim"
+    lappend lines "alogic_out \[$digital_ctl\] \[$ctl\] logic_out"
+    lappend lines ""
+    foreach line [dict get $body extra] {
+        lappend lines $line
+    }
+    lappend lines ""
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "set wr_singlescale"
+    lappend lines "save i(vsupa) i(vsupc) [dict get $body save]"
+    lappend lines "tran 0.5n [format %.6g [dict get $body stop]]"
+    lappend lines "eprvcd $digital_code > codes.vcd"
+    lappend lines "wrdata supplies.data i(vsupa) i(vsupc)"
+    foreach line [dict get $body writes] {
+        lappend lines $line
+    }
+    lappend lines "rusage time"
+    lappend lines ".endc"
+    lappend lines ".end"
+
+    set path [file join $dir [dict get $body name].sp]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
+# ------------------------------------------------------------------------------
+# run
+# ------------------------------------------------------------------------------
+# Any error line, an aborted or cut-short transient, or a missing data file
+# fails the bench.
+
+proc converter::run {options deck} {
+    set dir [dict get $options dir]
+    set log [file join $dir [file rootname [file tail $deck]].log]
+    set began [clock milliseconds]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set minutes [expr {([clock milliseconds] - $began) / 60000.0}]
+
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set bad [regexp -all -inline -line {^.*(?:[Ee]rror|ERROR|aborted|[Tt]imestep too small|Unable to open|mismatched XSPICE).*$} $text]
+    if {$status || [llength $bad]} {
+        error "ngspice failed ([string trim $message]): [lrange $bad 0 4]; see $log"
+    }
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+        error "no analysis time in $log"
+    }
+    return [dict create minutes $minutes cpu_minutes [expr {$seconds / 60.0}]]
+}
+
+# CPU minutes per simulated microsecond of a run that stopped at stop seconds.
+proc converter::cpu_per_us {usage stop} {
+    expr {[dict get $usage cpu_minutes] / ($stop * 1e6)}
+}
+
+# ------------------------------------------------------------------------------
+# results
+# ------------------------------------------------------------------------------
+
+# ngspice's eprvcd output: one-bit signals, a timescale, then value changes.
+# Returns a dict of signal name to a flat list of time (s) and value.
+proc converter::read_vcd {path} {
+    if {![file readable $path]} {
+        error "VCD file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    if {![regexp {\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end} $text -> count unit]} {
+        error "$path: no timescale"
+    }
+    set scale [expr {$count * [dict get {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15} $unit]}]
+    set names [dict create]
+    foreach {- code name} [regexp -all -inline {\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end} $text] {
+        dict set names $code $name
+    }
+    if {![dict size $names]} {
+        error "$path: no signals"
+    }
+    set body [lindex [regexp -inline {\$enddefinitions\s+\$end(.*)} $text] 1]
+
+    set changes [dict create]
+    set time 0.0
+    foreach word [regexp -all -inline {\S+} $body] {
+        if {[string index $word 0] eq "#"} {
+            set ticks [string range $word 1 end]
+            if {![string is wide -strict $ticks]} {
+                error "$path: bad time '$word'"
+            }
+            set time [expr {$ticks * $scale}]
+        } elseif {[regexp {^([01xXzZ])(.+)$} $word -> value code] && [dict exists $names $code]} {
+            dict lappend changes [dict get $names $code] $time [string tolower $value]
+        } elseif {$word ni {$dumpvars $end}} {
+            error "$path: cannot read '$word'"
+        }
+    }
+    return $changes
+}
+
+proc converter::level_at {changes name t} {
+    if {![dict exists $changes $name]} {
+        error "no value recorded for $name"
+    }
+    set value x
+    foreach {time level} [dict get $changes $name] {
+        if {$time > $t} { break }
+        set value $level
+    }
+    return $value
+}
+
+# Codes of samples, read half a period after the output register takes them.
+# An unknown bit fails the bench.
+proc converter::codes {options samples} {
+    variable latency
+    variable period
+    set changes [read_vcd [file join [dict get $options dir] codes.vcd]]
+    set codes {}
+    foreach sample $samples {
+        set t [expr {[time_of [expr {$sample + $latency}]] + 0.5 * $period}]
+        if {$t > [dict get $options stop]} {
+            error "sample $sample is read at $t s, after the end of the run"
+        }
+        set code 0
+        for {set bit 0} {$bit < 8} {incr bit} {
+            set level [level_at $changes code${bit}_d $t]
+            if {$level ni {0 1}} {
+                error "code bit $bit of sample $sample is '$level' at $t s"
+            }
+            incr code [expr {$level << $bit}]
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+proc converter::busy_at {options periods} {
+    set changes [read_vcd [file join [dict get $options dir] codes.vcd]]
+    set level [level_at $changes cal_busy_d [time_of $periods]]
+    if {$level ni {0 1}} {
+        error "cal_busy is '$level' after $periods periods"
+    }
+    return $level
+}
+
+proc converter::power {options from to} {
+    set dir [dict get $options dir]
+    lassign [measure::read_columns [file join $dir supplies.data] {0 1 2}] times analog clock
+    set from [time_of $from]
+    set to [time_of $to]
+    expr {[measure::supply_power_mw $times $analog [dict get $options vdd] $from $to]
+        + [measure::supply_power_mw $times $clock [dict get $options vddc] $from $to]}
+}
+
+proc converter::report {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}

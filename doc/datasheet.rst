@@ -1,0 +1,204 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst  bripipe 8-bit 20 MS/s pipelined ADC
+.. ------------------------------------------------------------------------------
+
+=========================================
+bripipe, 8-bit 20 MS/s pipelined ADC
+=========================================
+
+1. Description
+==============
+
+bripipe converts a 1 Vpp differential baseband signal to 8 bits at 20 MS/s in
+IHP SG13G2, using sg13_lv devices only. It runs from the 1.2 V supply that it
+shares with the modem's logic, takes its full scale from a 0.5 V reference
+and its bias from a 10 uA current.
+
+Six 1.5-bit stages and a 2-bit flash resolve 6 + 2 = 8 bits. Each stage is a
+bottom-plate-sampled flip-around MDAC on cap_cmim, with a fully differential
+folded-cascode OTA, switched-capacitor common-mode feedback and two dynamic
+latched comparators. The comparator thresholds of +-Vref/4 are set by a
+capacitor ratio and are never trimmed; the +-125 mV redundancy of each stage
+absorbs their error.
+
+The first three stages are calibrated in the foreground. The stages behind a
+stage measure its two DAC weights and its offset while extra switching in its
+MDAC injects +-Vref/4 and forces its decision. The coefficients are held in
+registers, and the digital pipeline adds them to form the corrected code.
+
+2. Operation
+============
+
+2.1 Stage
+---------
+
+Per side, Cf, Cs_a and Cs_b all sample the input, with Cs_a = Cs_b and
+Cf = Cs_a + Cs_b. In the amplify phase Cf is flipped around the OTA, so the
+residue is 2 vin - D Vref with a feedback factor of about 0.43. The two
+capacitor halves form a thermometer DAC driven directly by the comparators:
+the low comparator steers Cs_a to refp or refn and the high comparator steers
+Cs_b. The DAC lines come from the latch outputs, which are both low in reset,
+so a bottom plate floats until its comparator has decided and a stale decision
+never reaches the DAC.
+
+The capacitor sizes and OTA currents of the stages are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Cs_a = Cs_b
+     - Cf
+     - Unit capacitor
+     - OTA supply current at tt
+   * - 1
+     - 100 fF
+     - 200 fF
+     - 50 fF, 16 units
+     - OTA1_CURRENT
+   * - 2
+     - 50 fF
+     - 100 fF
+     - 50 fF, 8 units
+     - OTA2_CURRENT
+   * - 3 to 6
+     - 25 fF
+     - 50 fF
+     - 25 fF, 8 units
+     - OTA3_CURRENT
+
+2.2 Correction
+--------------
+
+The corrected code is the sum over stages 1 to 3 of lo W_lo + hi W_hi, plus
+(lo + hi) 2^(7-k) for stages 4 to 6, plus the count of flash decisions, minus
+the stage-1 offset O_1, rounded to 8 bits and clipped. Weights carry two
+fractional bits. With the reset values (W = 64, 32 and 16 LSB, O = 0) this is
+plain redundancy correction. The code of a sample leaves the logic five
+periods after the sample is taken.
+
+2.3 Calibration
+---------------
+
+Calibration is started by a rising edge on cal_start and runs stages 3, 2 and
+1 in turn. Each stage is converted in four configurations, each four times
+while the flash thresholds step through -3/8, -1/8, +1/8 and +3/8 LSB, and
+the sums of four back-end codes give each coefficient to a quarter LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Sampled
+     - Forced decision
+     - Residue
+   * - Z
+     - zero (all plates on vcm)
+     - 0
+     - offset only
+   * - A
+     - +Vref/4
+     - +1
+     - about -Vref/2
+   * - B
+     - +Vref/4
+     - 0
+     - about +Vref/2
+   * - C
+     - -Vref/4
+     - 0
+     - about -Vref/2
+
+W_hi = B - A, W_lo = B - C and O = Z - 2^(7-k). cal_busy is high for 55
+periods. The common-mode loops need time after power-up, reset or a stop of
+the clock, so at least 1 us of running clock must pass before cal_start.
+The logic never asserts inj_pos and inj_neg of one stage together; that
+combination is the MDAC's loop-test state, which opens its feedback and sense
+switches for the loop-gain bench.
+
+3. Pins
+=======
+
+The analog top ``bripipe`` has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdda, vss
+     - supply
+     - 1.2 V (1.08 to 1.32 V)
+     - OTAs, comparators, bias, switches' signal side
+   * - vddc
+     - supply
+     - same value as vdda, separate net
+     - clock generator, switch drivers, decision gates
+   * - vinp, vinn
+     - in
+     - vcm +- 0.25 V
+     - input, 1 Vpp differential full scale
+   * - refp, refn
+     - in
+     - vcm +- 0.25 V
+     - reference, 10 pF decoupling on chip
+   * - vcm
+     - in
+     - 0.55 V
+     - common mode of input, reference and residues
+   * - ibias
+     - in
+     - 10 uA into the pin
+     - bias current
+   * - clk
+     - in
+     - 20 MHz, 50 %
+     - conversion clock
+   * - dec[14:0]
+     - out
+     - CMOS
+     - SR-latched decisions: stage k low at 2k-2, high at 2k-1; flash at 12 to 14
+   * - ctl[20:0]
+     - in
+     - CMOS
+     - per stage s = 1 to 3 at 6(s-1): cal_en, inj_pos, inj_neg, force_en,
+       force_hi, force_lo; dither d0, d1 and enable at 18 to 20
+   * - lclk
+     - out
+     - CMOS
+     - logic clock, in phase with p1
+
+The logic ``bripipe_logic`` takes lclk, rst_n, cal_start and dec[14:0], and
+gives ctl[20:0], code[7:0] and cal_busy.
+
+4. Characteristics
+==================
+
+CHARACTERISTICS
+
+5. Timing
+=========
+
+Odd stages and the flash sample on p1 and amplify on p2; even stages do the
+reverse. The events of one period at the typical corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time in the 50 ns period
+   * - p1 high (stage 1 samples)
+     - 0 to 24.5 ns
+   * - p1e falls (top plates open)
+     - about 0.3 ns before p1 falls
+   * - p2 high (stage 1 amplifies)
+     - 25.0 to 49.5 ns
+   * - lat1 rises (odd comparators decide)
+     - about 0.3 ns after p2 rises
+   * - settling figure taken
+     - 22 ns after p2 rises
+
+Odd-stage and flash decisions are registered on the rising edge of lclk and
+even-stage decisions on the falling edge, half a period after their latch.
