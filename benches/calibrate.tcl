@@ -10,12 +10,14 @@ set vref [dict get $options vref]
 # ------------------------------------------------------------------------------
 # schedule, in periods
 # ------------------------------------------------------------------------------
-# Start-up with the clock running, cal_start, 51 calibration slots, two spare
-# periods for the last coefficients to be written, the 16 centres, then the
-# pipeline latency.
+# Start-up with the clock running, then cal_start. cal_busy rises on the first
+# lclk edge after cal_start and stays high for the 51 calibration slots and the
+# 5 periods of pipeline latency less one, so it falls just after the edge that
+# starts period start + 55. The 16 centres start one period later, and the run
+# ends after the pipeline latency of the last one.
 set start  12
-set slots  51
-set inputs [expr {$start + $slots + 2}]
+set busy   55
+set inputs [expr {$start + $busy + 1}]
 set stop   [expr {$inputs + 16 + $converter::latency + 1}]
 
 set levels {}
@@ -38,7 +40,7 @@ set body [dict create \
                   [expr {[converter::time_of [expr {$start + 1}]] - 20e-9}] [expr {[converter::time_of [expr {$start + 1}]] - 19.5e-9}]] \
     stop      [converter::time_of $stop] \
     save      "v(xadc.r1p) v(xadc.r1n)" \
-    extra     [converter::nodesets] \
+    extra     [converter::initial $options] \
     writes    [list "wrdata residue.data v(xadc.r1p) v(xadc.r1n)"]]
 
 # ------------------------------------------------------------------------------

@@ -145,15 +145,32 @@ proc converter::pwl_text {points} {
 # Trapezoidal integration at reltol=5e-3, in place of the block benches' gear at
 # reltol=1e-4. On the static bench at tt, reltol=2e-3 and 5e-3 gave the same
 # codes (doc/failures/whole_converter_run_time.md gives the runs and times).
+# xmu=0.4 damps the trapezoidal rule, whose ringing at a clock edge stopped a
+# run at ff_cold (doc/failures/converter_trap_ringing.md).
 proc converter::options {} {
-    return "method=trap reltol=5e-3"
+    return "method=trap reltol=5e-3 xmu=0.4"
 }
 
-# The common-mode loops and the residues start near their settled levels.
-proc converter::nodesets {} {
+# The transient starts from initial conditions, not from an operating point:
+# the operating point of the whole converter, with its latches and flip-flops,
+# failed to converge at ss_cold (doc/failures/converter_operating_point.md).
+# Supplies, reference and vcm start at their values, so that no step couples
+# through the decoupling capacitors; the bias lines start at their typical
+# levels (PMOS lines from vdda), the common-mode controls and residues near
+# their settled levels, and every other node at zero.
+proc converter::initial {options} {
+    set vdd  [dict get $options vdd]
+    set vddc [dict get $options vddc]
+    set vref [dict get $options vref]
+    set refp [expr {0.55 + $vref / 2}]
+    set refn [expr {0.55 - $vref / 2}]
     set lines {}
+    lappend lines [format ".ic v(vdda)=%g v(vdda_rip)=%g v(vdda_src)=%g v(vddc)=%g v(vddc_src)=%g" $vdd $vdd $vdd $vddc $vddc]
+    lappend lines [format ".ic v(refp)=%g v(refp_l)=%g v(refn)=%g v(refn_l)=%g v(vcm)=0.55" $refp $refp $refn $refn]
+    lappend lines [format ".ic v(xadc.vbp)=%g v(xadc.vbpc)=%g v(xadc.vrst)=0.75" [expr {$vdd - 0.42}] [expr {$vdd - 0.60}]]
+    lappend lines ".ic v(xadc.vbn)=0.34 v(xadc.vbnc)=0.16 v(xadc.vcmi)=0.38"
     for {set stage 1} {$stage <= 6} {incr stage} {
-        lappend lines ".nodeset v(xadc.xs$stage.xmdac.ctrl)=0.34 v(xadc.r${stage}p)=0.55 v(xadc.r${stage}n)=0.55"
+        lappend lines ".ic v(xadc.xs$stage.xmdac.ctrl)=0.34 v(xadc.r${stage}p)=0.55 v(xadc.r${stage}n)=0.55"
     }
     return $lines
 }
@@ -243,7 +260,7 @@ proc converter::deck {options title body} {
     lappend lines "set num_threads=1"
     lappend lines "set wr_singlescale"
     lappend lines "save i(vsupa) i(vsupc) [dict get $body save]"
-    lappend lines "tran 0.5n [format %.6g [dict get $body stop]]"
+    lappend lines "tran 0.5n [format %.6g [dict get $body stop]] uic"
     lappend lines "eprvcd $digital_code > codes.vcd"
     lappend lines "wrdata supplies.data i(vsupa) i(vsupc)"
     foreach line [dict get $body writes] {

@@ -36,7 +36,7 @@ set body [dict create \
     cal_start "dc 0" \
     stop      [converter::time_of $stop] \
     save      "" \
-    extra     [converter::nodesets] \
+    extra     [converter::initial $options] \
     writes    {}]
 
 # ------------------------------------------------------------------------------

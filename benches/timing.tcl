@@ -24,7 +24,7 @@ set body [dict create \
     cal_start "dc 0" \
     stop      $stop \
     save      "" \
-    extra     [converter::nodesets] \
+    extra     [converter::initial $options] \
     writes    {}]
 
 set deck [converter::deck $options "timing: 10 periods of the whole converter" $body]

@@ -41,7 +41,8 @@ Cs_b. The DAC lines come from the latch outputs, which are both low in reset,
 so a bottom plate floats until its comparator has decided and a stale decision
 never reaches the DAC.
 
-The capacitor sizes and OTA currents of the stages are listed below.
+The capacitor sizes and the OTA currents that the sizes are drawn for (tail
+plus both loads, without the cascode boosters) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -50,22 +51,22 @@ The capacitor sizes and OTA currents of the stages are listed below.
      - Cs_a = Cs_b
      - Cf
      - Unit capacitor
-     - OTA supply current at tt
+     - OTA current, design
    * - 1
      - 100 fF
      - 200 fF
      - 50 fF, 16 units
-     - OTA1_CURRENT
+     - 150 + 2 x 50 uA
    * - 2
      - 50 fF
      - 100 fF
      - 50 fF, 8 units
-     - OTA2_CURRENT
+     - 80 + 2 x 27.5 uA
    * - 3 to 6
      - 25 fF
      - 50 fF
      - 25 fF, 8 units
-     - OTA3_CURRENT
+     - 50 + 2 x 22.5 uA
 
 2.2 Correction
 --------------

@@ -72,11 +72,13 @@ severity, the fix and the test or run that covers it.
      - One hundred periods at the assumed rate just fill the bench time-out,
        and the CI load exceeded its budget.
      - serious
-     - A whole-converter transient was timed first. Calibrate takes 86
-       periods and static about 49, each bench's time-out is twice its
-       measured run, and circuit faults aim at block benches only.
-     - the CPU time of each whole-converter bench, in the README and printed
-       by .ci/run
+     - A whole-converter transient was timed first (make timing: 14.6 CPU
+       minutes per simulated microsecond at tt, three times the budget; the
+       design was kept). Calibrate takes 87 periods and static 46, each
+       bench's time-out is twice its measured run, and circuit faults aim at
+       block benches only.
+     - make timing; cpu_minutes_per_us printed by the static and calibrate
+       benches; the README's results; the elapsed time printed by .ci/run
    * - R6
      - With a fixed bias current gm falls by a quarter from -20 C to 85 C. At
        ss_hot the time constant is about 3.2 ns and the error after 22 ns is
