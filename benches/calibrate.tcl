@@ -10,11 +10,10 @@ set vref [dict get $options vref]
 # ------------------------------------------------------------------------------
 # schedule, in periods
 # ------------------------------------------------------------------------------
-# Start-up with the clock running, then cal_start. cal_busy rises on the first
-# lclk edge after cal_start and stays high for the 51 calibration slots and the
-# 5 periods of pipeline latency less one, so it falls just after the edge that
-# starts period start + 55. The 16 centres start one period later, and the run
-# ends after the pipeline latency of the last one.
+# Start-up with the clock running, then cal_start. The logic holds cal_busy
+# for 55 periods from the first lclk edge after cal_start, so it falls just
+# after the edge that starts period start + 55. The 16 centres start one period
+# later, and the run ends after the pipeline latency of the last one.
 set start  12
 set busy   55
 set inputs [expr {$start + $busy + 1}]

@@ -177,7 +177,113 @@ gives ctl[20:0], code[7:0] and cal_busy.
 4. Characteristics
 ==================
 
-CHARACTERISTICS
+All figures are simulated on the schematic; nothing is drawn or extracted yet.
+Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and
+ff_cold (1.32 V, -20 C), the reference fixed at 0.5 V. "CI run" is
+``signoff run signoff/bripipe.toml`` in the CI run of 2026-12-20 on a clean
+clone (commit 531501b); "block run" is ``signoff sim signoff/bripipe.toml
+mdac1_settle mdac1_loop mdac1_cmfb`` of the same day, whose figures the CI run
+repeated exactly. Each figure is the worst over the
+corners that its row names, and the corner is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Simulated
+     - Run
+   * - Resolution
+     -
+     - 8 bits
+     - 8 bits
+     -
+   * - Conversion rate
+     -
+     - 20 MS/s
+     - 20 MS/s
+     -
+   * - Latency
+     - sample to code
+     -
+     - 5 periods
+     - logic
+   * - Largest code error, raw
+     - 16 DC inputs at code centres, endpoint fit
+     - 4 LSB
+     - 0.93 LSB (ss_cold)
+     - CI run, static
+   * - Largest code error, raw, mismatch
+     - tt, 3 samples
+     - 4 LSB
+     - 0.93 LSB
+     - CI run, static
+   * - Largest code error, calibrated
+     - tt
+     - 1 LSB
+     - 0 LSB
+     - CI run, calibrate
+   * - Largest code error, calibrated
+     - every corner
+     - 2 LSB
+     - 0.67 LSB (ss_cold; codes 6 % compressed there, see the open item calibration_gain)
+     - CI run, calibrate
+   * - Largest code error, calibrated, mismatch
+     - tt, 3 samples
+     - 1 LSB
+     - 0.93 LSB
+     - CI run, calibrate
+   * - Code change under supply ripple
+     - 50 mVpp, 3.1 MHz square on vdda
+     - 1 LSB
+     - 0 LSB (every corner)
+     - CI run, static
+   * - Analog and clock power
+     - tt, 20 MS/s
+     - 12 mW
+     - 1.33 mW
+     - CI run, static
+   * - Common-mode error at cal_start
+     - stage-1 output, 1 ns before the calibration starts
+     -
+     - 16.1 mV (tt, mismatch sample 2); 6.9 mV (ss_cold)
+     - CI run, calibrate
+   * - Power at the other corners
+     - 20 MS/s
+     -
+     - 1.10 (ss_cold) to 1.56 mW (ff_cold)
+     - CI run, static
+   * - Stage-1 settling error
+     - 22 ns into amplify, worst of +-0.475 and +-0.15 V after the opposite decision
+     - 0.2 %
+     - 0.067 % (ss_hot)
+     - block run
+   * - Stage-1 phase margin
+     - with the sampling load
+     - 60 deg
+     - 73.0 deg (ss_cold)
+     - block run
+   * - Common-mode phase margin
+     - with the sampling load
+     - 60 deg
+     - 95.1 deg (ss_cold)
+     - block run
+   * - Output common mode after a rail start
+     - 1 us, from either rail
+     - 20 mV
+     - 10.2 mV (ss_cold)
+     - block run
+   * - Comparator threshold error
+     - mean +- 3 sigma, 30 mismatch samples
+     - +-70 mV
+     - -35.3 to +35.0 mV (low threshold, ss_hot)
+     - CI run, comparator
+   * - Comparator decision delay
+     - lat to output, tt
+     -
+     - 0.39 ns
+     - CI run, comparator
 
 5. Timing
 =========

@@ -28,37 +28,42 @@ set by a capacitor ratio. Stages 4 to 6 are copies of the stage-3 cell.
 
 ## Results
 
-All figures are from the schematic (nothing is drawn or extracted yet).
-Block figures come from `signoff sim signoff/bripipe.toml mdac1_settle
-mdac1_loop mdac1_cmfb` (run 2026-12-20, four corners) and from the CI run's
-`signoff run signoff/bripipe.toml` (CI_RUN); whole-converter figures at tt
-from hand runs of `make convert` and of the calibrate bench, named in each row.
-The worst corner is given where a row holds at every corner.
+All figures are from the schematic (nothing is drawn or extracted yet), and
+all come from the CI run of 2026-12-20 on a clean clone (commit 531501b):
+`signoff run signoff/bripipe.toml`, which ended SIGNOFF OPEN. The worst corner
+is given where a row holds at every corner; the corners are tt, ss_hot,
+ss_cold and ff_cold.
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
-| settling, stage 1 | <= 0.2 % | 0.067 % (ss_hot) | signoff sim, 4 corners | met |
-| phase margin, stage 1 | >= 60 deg (stretch 75) | 73.0 deg (ss_cold) | signoff sim, 4 corners | met; stretch missed |
-| common-mode phase margin | >= 60 deg | 95.1 deg (ss_cold) | signoff sim, 4 corners | met |
-| common mode 1 us after a rail start | <= 20 mV | 10.2 mV (ss_cold), settled in 5 to 6 periods | signoff sim, 4 corners | met |
-| comparator thresholds, 3 sigma | +-70 mV | THRESHOLDS | CI_RUN | THRESHOLD_STATUS |
-| raw codes, endpoint fit | <= 4 LSB | 0 LSB at tt; RAW_CORNERS | make convert (tt); CI_RUN | RAW_STATUS |
-| calibrated codes at tt | <= 1 LSB | CAL_TT | calibrate by hand (tt); CI_RUN | CAL_TT_STATUS |
-| calibrated codes, every corner | <= 2 LSB | CAL_CORNERS | CI_RUN | CAL_STATUS |
-| code shift under 50 mVpp ripple | <= 1 LSB | 0 LSB at tt; RIPPLE_CORNERS | make convert (tt); CI_RUN | RIPPLE_STATUS |
-| analog and clock power | <= 12 mW | 1.33 mW at tt | make convert (tt) | met |
+| settling, stage 1 | <= 0.2 % | 0.067 % (ss_hot) | CI run | met |
+| phase margin, stage 1 | >= 60 deg (stretch 75) | 73.0 deg (ss_cold) | CI run | met; stretch missed |
+| common-mode phase margin | >= 60 deg | 95.1 deg (ss_cold) | CI run | met |
+| common mode 1 us after a rail start | <= 20 mV | 10.2 mV (ss_cold), settled in 5 to 6 periods | CI run | met |
+| comparator thresholds, mean +- 3 sigma of 30 mismatch samples | +-70 mV | high -20.1 to +23.1 mV, low -35.3 to +35.0 mV (ss_hot) | CI run | met |
+| raw codes, endpoint fit | <= 4 LSB | 0.93 LSB (ss_cold; 0 at tt, ss_hot, ff_cold) | CI run | met |
+| raw codes, 3 mismatch samples at tt | <= 4 LSB | 0.93 LSB (sample 3) | CI run | met |
+| calibrated codes at tt | <= 1 LSB | 0 LSB | CI run | met |
+| calibrated codes, 3 mismatch samples at tt | <= 1 LSB | 0.93 LSB (sample 3) | CI run | met |
+| calibrated codes, every corner | <= 2 LSB | 0.67 LSB (ss_cold, where the codes come out 6 % compressed; listed in signoff/pending as calibration_gain) | CI run | met |
+| code shift under 50 mVpp ripple | <= 1 LSB | 0 LSB at every corner; 1 LSB in mismatch sample 3, which no row judges | CI run | met |
+| analog and clock power | <= 12 mW | 1.33 mW at tt | CI run | met |
 | model SNDR, model agreement | >= 46 dB, <= 1 LSB | not built | | pending |
 | logic bench, flow | 0 failures, no violations | not built | | pending |
-| outputs unknown after reset | 0 | 0 | CI_RUN | met |
+| outputs unknown after reset | 0 | 0 | CI run | met |
 
 Simulation time (design review, case R5): `make timing`, 10 periods of the
 whole converter at tt with the benches' final options (trapezoidal, reltol=5e-3,
 xmu=0.4, start from initial conditions), used 6.2 CPU minutes, that is 12.3 CPU
 minutes per simulated microsecond against the plan's budget of 5 (run
-2026-12-20, sharing the machine with two other runs; 10.3 and 10.5 at ss_cold
-and ss_hot). A 100-period run therefore takes about an hour, inside the
-calibrate bench's time-out of 140 minutes; the static bench runs 46 periods and
-the calibrate bench 90. CI_TIME
+2026-12-20, sharing the machine with two other runs). The same bench with the
+ss_cold and ss_hot model headers of a signoff run gave 10.3 and 10.5. A
+100-period run therefore takes about an hour, inside the calibrate bench's
+time-out of 120 minutes. The static bench runs 46 periods and the calibrate
+bench 90. In the CI run the static runs took 26.7 to 32.3 minutes and the
+calibrate runs 49.5 to 58.4 minutes (11.0 to 14.0 CPU minutes per simulated
+microsecond, eight runs at a time), and the whole of .ci/run took 104.7
+minutes on eight cores, inside the limit of 120 but far over the aim of 30.
 
 ## Tools
 
