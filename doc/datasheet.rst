@@ -183,8 +183,8 @@ ff_cold (1.32 V, -20 C), the reference fixed at 0.5 V. "CI run" is
 ``signoff run signoff/bripipe.toml`` in the CI run of 2026-12-20 on a clean
 clone (commit 531501b); "block run" is ``signoff sim signoff/bripipe.toml
 mdac1_settle mdac1_loop mdac1_cmfb`` of the same day, whose figures the CI run
-repeated exactly. Each figure is the worst over the
-corners that its row names, and the corner is given.
+repeated exactly. Each figure is the worst over the corners that its row
+names, and the corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -198,17 +198,17 @@ corners that its row names, and the corner is given.
      -
      - 8 bits
      - 8 bits
-     -
+     - CI run, static and calibrate
    * - Conversion rate
      -
      - 20 MS/s
      - 20 MS/s
-     -
+     - CI run, static and calibrate
    * - Latency
      - sample to code
      -
      - 5 periods
-     - logic
+     - CI run, static (each code read 5 periods after its sample)
    * - Largest code error, raw
      - 16 DC inputs at code centres, endpoint fit
      - 4 LSB
