@@ -34,10 +34,14 @@ unit:
 	tclsh tests/converter.test
 
 # Every configuration runs whole, and the pending list is printed whatever the
-# verdicts, before the status is passed on.
+# verdicts, before the status is passed on. signoff takes more workers than the
+# machine has cores, so the fourteen whole-converter runs start together
+# instead of in two waves that leave cores idle.
+SIGNOFF_JOBS := 16
+
 test: build unit test-logic test-comparator test-mdac
 	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status

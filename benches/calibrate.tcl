@@ -10,14 +10,18 @@ set vref [dict get $options vref]
 # ------------------------------------------------------------------------------
 # schedule, in periods
 # ------------------------------------------------------------------------------
-# Start-up with the clock running, then cal_start. The logic holds cal_busy
-# for 55 periods from the first lclk edge after cal_start, so it falls just
-# after the edge that starts period start + 55. The 16 centres start one period
-# later, and the run ends after the pipeline latency of the last one.
-set start  12
-set busy   55
+# Start-up with the clock running, then cal_start. The transient starts from
+# initial conditions, and the stage outputs' common mode is within 20 mV of
+# vcm from the seventh period on at tt and ss_cold. The logic holds cal_busy
+# for the 36 calibration samples from the first lclk edge after cal_start, so
+# it falls just after the edge that starts period start + 36, and the last
+# coefficients are written before the code of any later sample leaves. The 16
+# centres start one period after cal_busy falls, and the run ends as the last
+# code is read.
+set start  8
+set busy   36
 set inputs [expr {$start + $busy + 1}]
-set stop   [expr {$inputs + 16 + $converter::latency + 1}]
+set stop   [expr {$inputs + 16 + $converter::latency}]
 
 set levels {}
 foreach code $converter::ideal {
@@ -71,6 +75,7 @@ if {[dict get $options print]} {
 }
 puts "codes calibrated: $codes"
 converter::report cal_error_lsb [measure::endpoint_error $converter::ideal $codes]
+converter::report gain_error_pct [measure::gain_error_pct $converter::ideal $codes] %.2f
 converter::report cm_error_at_cal_start_mv [expr {1000 * abs($common - 0.55)}]
 converter::report run_minutes [dict get $usage minutes] %.1f
 converter::report cpu_minutes_per_us [converter::cpu_per_us $usage [dict get $options stop]] %.2f

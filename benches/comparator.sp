@@ -3,9 +3,10 @@
 * ------------------------------------------------------------------------------
 
 .include ../spice/comparator.spice
+.include ../spice/clockgen.spice
+.include ../spice/bias.spice
 
 .param vcm_level = 0.55
-.param rst_level = 0.75
 .csparam vcm_level = {vcm_level}
 .csparam vref      = {vref}
 .csparam vdd       = {vdd}
@@ -30,29 +31,50 @@ vvcm vcm_src 0 {vcm_level}
 rvcm vcm_src vcm 50
 xcvcm vcm vss cap_cmim w=36.5u l=36.5u     $ 2 pF on-chip decoupling
 
-* stands in for the bias block
-vvrst vrst_src 0 {rst_level}
-rvrst vrst_src vrst 1k
-xwrst vrst vss cparasitic c=5f
+* bias cell from the chip's 10 uA reference, as in the converter
+ibias vdda ibias dc 10u
+xbias vdda vss ibias vbp vbpc vbnc vbn vcmi vrst bias
+xwvb  vbp  vss cparasitic c=30f
+xwvc  vbpc vss cparasitic c=30f
+xwnc  vbnc vss cparasitic c=30f
+xwvn  vbn  vss cparasitic c=30f
+xwcm  vcmi vss cparasitic c=30f
+xwrst vrst vss cparasitic c=30f
+
+* The converter's other 13 comparators hang on vrst through their reset
+* switches, each onto a latch-side node of 30 fF (24 fF of input capacitor,
+* wire and latch gate).
+xorp  orstp pseb_o vrst vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=13
+xorn  orstn pseb_o vrst vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=13
+xcorp orstp vss cap_cmim w=12.3u l=12.3u   $ 13 x 30 fF
+xcorn orstn vss cap_cmim w=12.3u l=12.3u
+xipo  p1e pseb_o vdda vss cmp_inv wn=3.9u wp=7.8u   $ their reset-gate inverters, 13 x 0.3u/0.6u
 
 * ------------------------------------------------------------------------------
-* phases, odd-stage timing
+* clock generator, odd-stage phases
 * ------------------------------------------------------------------------------
-* One period starts in the sampling phase, so the operating point is the
-* sampling state and each search step needs a single decision.
+* The operating point is the sampling state with clk high. clk falls 3 ns into
+* each run, so a run needs a single decision and no settled sampling phase.
 
-vp1   p1_src   0 pulse({vddc} 0 24.4n  0.15n 0.15n 25.35n 50n)
-vp1e  p1e_src  0 pulse({vddc} 0 24.1n  0.15n 0.15n 25.65n 50n)
-vp2   p2_src   0 pulse(0 {vddc} 24.95n 0.15n 0.15n 24.35n 50n)
-vlat1 lat1_src 0 pulse(0 {vddc} 25.25n 0.15n 0.15n 24.05n 50n)
-rp1   p1_src   p1   50
-rp1e  p1e_src  p1e  50
-rp2   p2_src   p2   50
-rlat1 lat1_src lat1 50
-xwp1   p1   vss cparasitic c=5f
-xwp1e  p1e  vss cparasitic c=5f
-xwp2   p2   vss cparasitic c=5f
-xwlat1 lat1 vss cparasitic c=5f
+vclk  clk_src 0 pulse({vddc} 0 3n 0.5n 0.5n 20n 50n)
+rclk  clk_src clk 50
+xwclk clk vss cparasitic c=20f
+xclock vddc vss clk p1 p1e p2 p2e lat1 lat2 lclk clockgen
+
+* the phase lines carry the converter's other stages, as in mdac1_settle
+xcp1  p1  vss cap_cmim w=10u l=10u
+xcp1e p1e vss cap_cmim w=10u l=10u
+xcp2  p2  vss cap_cmim w=10u l=10u
+xcp2e p2e vss cap_cmim w=10u l=10u
+xcl1  lat1 vss cap_cmim w=6u l=6u
+xcl2  lat2 vss cap_cmim w=6u l=6u
+xwp1   p1   vss cparasitic c=40f
+xwp1e  p1e  vss cparasitic c=40f
+xwp2   p2   vss cparasitic c=40f
+xwp2e  p2e  vss cparasitic c=40f
+xwlat1 lat1 vss cparasitic c=25f
+xwlat2 lat2 vss cparasitic c=25f
+xwlclk lclk vss cparasitic c=20f
 
 * ------------------------------------------------------------------------------
 * inputs, 50 ohm per side
@@ -146,19 +168,19 @@ while step lt 8
   alter vhn dc = $&hn
   alter vlp dc = $&lp
   alter vln dc = $&ln
-  tran 20p 29n 0 0.5n
+  tran 20p 9.5n 0 0.5n
   let dp_h = -100
   let dn_h = -100
   let q_h  = -100
   let dp_l = -100
   let dn_l = -100
   let q_l  = -100
-  meas tran dp_h find v(dph) at=28.5n
-  meas tran dn_h find v(dnh) at=28.5n
-  meas tran q_h  find v(qh)  at=29n
-  meas tran dp_l find v(dpl) at=28.5n
-  meas tran dn_l find v(dnl) at=28.5n
-  meas tran q_l  find v(ql)  at=29n
+  meas tran dp_h find v(dph) at=9n
+  meas tran dn_h find v(dnh) at=9n
+  meas tran q_h  find v(qh)  at=9.5n
+  meas tran dp_l find v(dpl) at=9n
+  meas tran dn_l find v(dnl) at=9n
+  meas tran q_l  find v(ql)  at=9.5n
   let step_failed = (dp_h lt -50) + (dn_h lt -50) + (q_h lt -50) + (dp_l lt -50) + (dn_l lt -50) + (q_l lt -50)
   let above_h = dp_h gt half
   let above_l = dp_l gt half
@@ -202,7 +224,7 @@ while sense gt -2
   alter vhn dc = $&hn
   alter vlp dc = $&lp
   alter vln dc = $&ln
-  tran 20p 29n 0 0.5n
+  tran 20p 9.5n 0 0.5n
   let t_lat = -100
   let t_pa = -100
   let t_h = -100
@@ -223,11 +245,11 @@ while sense gt -2
   end
   let vin_h = v(hinp) - v(hinn) + 1
   let vref_d = v(refp) - v(refn)
-  meas tran in_h_hi max vin_h from=20n to=29n
-  meas tran in_h_lo min vin_h from=20n to=29n
-  meas tran ref_hi  max vref_d from=20n to=29n
-  meas tran ref_lo  min vref_d from=20n to=29n
-  meas tran ref_0   find vref_d at=20n
+  meas tran in_h_hi max vin_h from=1n to=9.5n
+  meas tran in_h_lo min vin_h from=1n to=9.5n
+  meas tran ref_hi  max vref_d from=1n to=9.5n
+  meas tran ref_lo  min vref_d from=1n to=9.5n
+  meas tran ref_0   find vref_d at=1n
   let step_failed = (t_lat lt -50) + (t_pa lt -50) + (t_h lt -50) + (t_l lt -50)
   let step_failed = step_failed + (in_h_hi lt -50) + (in_h_lo lt -50) + (ref_hi lt -50) + (ref_lo lt -50) + (ref_0 lt -50)
   let d_h = t_h - t_lat

@@ -146,7 +146,11 @@ proc converter::pwl_text {points} {
 # reltol=1e-4. On the static bench at tt, reltol=2e-3 and 5e-3 gave the same
 # codes (doc/failures/whole_converter_run_time.md gives the runs and times).
 # xmu=0.4 damps the trapezoidal rule, whose ringing at a clock edge stopped a
-# run at ff_cold (doc/failures/converter_trap_ringing.md).
+# run at ff_cold (doc/failures/converter_trap_ringing.md). The step limit stays
+# at the 0.5 ns print step, and trtol at the 1 that ngspice sets for the
+# logic's bridges. A 5 ns limit saved a tenth of the run time and trtol 7 half
+# of it, but both stopped runs with a collapsed time step
+# (doc/failures/converter_step_floor.md).
 proc converter::options {} {
     return "method=trap reltol=5e-3 xmu=0.4"
 }

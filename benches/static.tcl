@@ -16,7 +16,7 @@ set vref [dict get $options vref]
 # does; a start from a rail is the mdac1_cmfb bench's job.
 set clean   6
 set rippled 24
-set stop   [expr {$rippled + 16 + $converter::latency + 1}]
+set stop   [expr {$rippled + 16 + $converter::latency}]
 
 set levels {}
 foreach code $converter::ideal {

@@ -82,7 +82,7 @@ periods after the sample is taken.
 ---------------
 
 Calibration is started by a rising edge on cal_start and runs stages 3, 2 and
-1 in turn. Each stage is converted in four configurations, each four times
+1 in turn. Each stage is converted in three configurations, each four times
 while the flash thresholds step through -3/8, -1/8, +1/8 and +3/8 LSB, and
 the sums of four back-end codes give each coefficient to a quarter LSB.
 
@@ -93,10 +93,6 @@ the sums of four back-end codes give each coefficient to a quarter LSB.
      - Sampled
      - Forced decision
      - Residue
-   * - Z
-     - zero (all plates on vcm)
-     - 0
-     - offset only
    * - A
      - +Vref/4
      - +1
@@ -110,9 +106,13 @@ the sums of four back-end codes give each coefficient to a quarter LSB.
      - 0
      - about -Vref/2
 
-W_hi = B - A, W_lo = B - C and O = Z - 2^(7-k). cal_busy is high for 55
-periods. The common-mode loops need time after power-up, reset or a stop of
-the clock, so at least 1 us of running clock must pass before cal_start.
+W_hi = B - A, W_lo = B - C and O = (B + C)/2 - 2^(7-k), since B and C inject
+equal and opposite charges with the same decision. cal_busy is high for the 36
+calibration samples. The last coefficients are written four periods after
+cal_busy falls, before the code of any later sample leaves the logic, so the
+first sample after cal_busy falls is already calibrated. The common-mode
+loops need time after power-up, reset or a stop of the clock, so at least
+1 us of running clock must pass before cal_start.
 The logic never asserts inj_pos and inj_neg of one stage together; that
 combination is the MDAC's loop-test state, which opens its feedback and sense
 switches for the loop-gain bench.

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval measure {
-    namespace export endpoint_error phase_margin settle_error window_mean supply_power_mw
+    namespace export endpoint_error gain_error_pct phase_margin settle_error window_mean supply_power_mw
 }
 
 # ------------------------------------------------------------------------------
@@ -59,6 +59,21 @@ proc measure::endpoint_error {ideal codes} {
         }
     }
     return $worst
+}
+
+# The span between the first and last codes against the span of the ideal
+# codes, in percent, so a converter that spans too little reads negative.
+
+proc measure::gain_error_pct {ideal codes} {
+    numbers "gain error, ideal" $ideal 2
+    numbers "gain error, codes" $codes 2
+    same_length "gain error" $ideal $codes
+
+    set span [expr {double([lindex $ideal end] - [lindex $ideal 0])}]
+    if {$span == 0} {
+        error "gain error: first and last inputs are equal"
+    }
+    expr {100.0 * (([lindex $codes end] - [lindex $codes 0]) / $span - 1.0)}
 }
 
 # ------------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 .include stage1.spice
 .include stage2.spice
 .include stage3.spice
+.include stage4.spice
 .include flash2.spice
 .include clockgen.spice
 .include bias.spice
@@ -70,8 +71,8 @@ xbuf20 dithenb dithen vddc vss stage_inv
 * ------------------------------------------------------------------------------
 * pipeline
 * ------------------------------------------------------------------------------
-* Odd stages and the flash sample on p1, even stages on p2. Stages 4 to 6 are
-* copies of the stage-3 cell with their calibration controls held low.
+* Odd stages and the flash sample on p1, even stages on p2. Stages 4 to 6 take
+* the stage-3 MDAC core without its calibration switching.
 xs1 vdda vddc vss vinp vinn r1p r1n refp refn vcm vcmi vrst vbp vbpc vbnc vbn
 +   p1 p1e p2 lat1 cal1 injp1 injn1 fen1 fen1b fhi1 fhi1b flo1 flo1b dec0 dec1 stage1
 xs2 vdda vddc vss r1p r1n r2p r2n refp refn vcm vcmi vrst vbp vbpc vbnc vbn
@@ -79,11 +80,11 @@ xs2 vdda vddc vss r1p r1n r2p r2n refp refn vcm vcmi vrst vbp vbpc vbnc vbn
 xs3 vdda vddc vss r2p r2n r3p r3n refp refn vcm vcmi vrst vbp vbpc vbnc vbn
 +   p1 p1e p2 lat1 cal3 injp3 injn3 fen3 fen3b fhi3 fhi3b flo3 flo3b dec4 dec5 stage3
 xs4 vdda vddc vss r3p r3n r4p r4n refp refn vcm vcmi vrst vbp vbpc vbnc vbn
-+   p2 p2e p1 lat2 vss vss vss vss vddc vss vddc vss vddc dec6 dec7 stage3
++   p2 p2e p1 lat2 dec6 dec7 stage4
 xs5 vdda vddc vss r4p r4n r5p r5n refp refn vcm vcmi vrst vbp vbpc vbnc vbn
-+   p1 p1e p2 lat1 vss vss vss vss vddc vss vddc vss vddc dec8 dec9 stage3
++   p1 p1e p2 lat1 dec8 dec9 stage4
 xs6 vdda vddc vss r5p r5n r6p r6n refp refn vcm vcmi vrst vbp vbpc vbnc vbn
-+   p2 p2e p1 lat2 vss vss vss vss vddc vss vddc vss vddc dec10 dec11 stage3
++   p2 p2e p1 lat2 dec10 dec11 stage4
 xfl vdda vss r6p r6n refp refn vcm vrst p1 p1e p2 lat1 dithen dith0 dith1 dec12 dec13 dec14 flash2
 
 * ------------------------------------------------------------------------------

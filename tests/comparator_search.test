@@ -10,7 +10,7 @@ set work  [file join $root build comparator_search]
 
 # The stand-in is placed ahead of the bench's include, so ngspice keeps it and
 # skips the transistor cell of the same name. The bench still needs the file
-# for its load inverters.
+# for its load inverters, and the bias and clock generator cells that feed it.
 set standin {
 .subckt comparator vdda vss inp inn refp refn vcm vrst ps pse pa lat dp dn q qb
 bsel sel 0 v = 0.5*(1 + tanh((v(refp) - v(refn))/0.01))
@@ -45,8 +45,8 @@ proc run_bench {name params} {
     set fh [open $bench]
     set text [read $fh]
     close $fh
-    set include [file join [file dirname [file dirname $bench]] spice comparator.spice]
-    set text [string map [list ../spice/comparator.spice $include] $text]
+    set cells [file join [file dirname [file dirname $bench]] spice]
+    set text [string map [list ../spice/ $cells/] $text]
 
     file mkdir $work
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
@@ -148,9 +148,10 @@ test never-decides {a comparator that never decides is refused} -body {
 } -result 1
 
 # A hold latch that stores the opposite of dp disagrees once per comparator in
-# each of the eight search steps.
+# each of the eight search steps. The thresholds lie off the search grid, so no
+# step meets a stand-in exactly at its threshold, where dp and dn tie.
 test hold-latch-inverted {a hold latch storing the wrong value is counted} -body {
-    near [run_bench inverted "qflip=1"] latch_errors 16 0
+    near [run_bench inverted "offh=0.0073 offl=-0.0191 qflip=1"] latch_errors 16 0
 } -result 1
 
 test bench-missing {a missing bench deck fails} -body {

@@ -65,6 +65,43 @@ test endpoint-unequal {lists of unequal length fail} -body {
 } -returnCodes error -match glob -result {*unequal length*}
 
 # ------------------------------------------------------------------------------
+# full-scale gain error
+# ------------------------------------------------------------------------------
+
+test gain-exact {codes on the ideal line have no gain error} -body {
+    near [measure::gain_error_pct $ideal $ideal] 0 1e-12
+} -result 1
+
+test gain-compressed {codes 11 to 237 for 8 to 248 read 5.8 % low} -body {
+    set codes {}
+    foreach x $ideal { lappend codes [expr {11 + ($x - 8) * 226.0 / 240}] }
+    format %.3f [measure::gain_error_pct $ideal $codes]
+} -result -5.833
+
+test gain-expanded {codes 7 to 250 read 1.25 % high, not low} -body {
+    set codes $ideal
+    lset codes 0 7
+    lset codes end 250
+    format %.3f [measure::gain_error_pct $ideal $codes]
+} -result 1.250
+
+test gain-offset {an offset alone is no gain error} -body {
+    set codes {}
+    foreach x $ideal { lappend codes [expr {$x + 5}] }
+    near [measure::gain_error_pct $ideal $codes] 0 1e-12
+} -result 1
+
+test gain-missing {a single code fails} -body {
+    measure::gain_error_pct {8} {8}
+} -returnCodes error -match glob -result {*needs at least 2*}
+
+test gain-garbled {a code that is no number fails} -body {
+    set codes $ideal
+    lset codes end nan
+    measure::gain_error_pct $ideal $codes
+} -returnCodes error -match glob -result {*not a number*}
+
+# ------------------------------------------------------------------------------
 # phase margin
 # ------------------------------------------------------------------------------
 # Two-pole loop gain T = A0 / ((1 + jf/f1)(1 + jf/f2)), swept 20 points a decade.

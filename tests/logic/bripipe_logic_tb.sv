@@ -10,7 +10,7 @@
 module bripipe_logic_tb;
 
   localparam int Samples       = 32768;
-  localparam int CalibrationPeriods = 55;
+  localparam int CalibrationPeriods = 36;
 
   logic        lclk      = 1'b0;
   logic        rst_n;
@@ -24,6 +24,7 @@ module bripipe_logic_tb;
   // otherwise the exact code
   int expected [0:Samples-1];
   int observed [0:Samples-1];
+  int early [0:15];
   int errors = 0;
   bit reset_seen = 1'b0;
   int seed = 12345;
@@ -68,13 +69,19 @@ module bripipe_logic_tb;
     return ((seed >>> 8) & 24'hffffff) / 16777216.0;
   endfunction
 
-  function automatic real weight(input int j, input bit high);
+  // Weights of an exact calibration, one whose every reading is unquantized
+  real exact_lo [1:3];
+  real exact_hi [1:3];
+  real exact_offset;
+
+  function automatic real weight(input int j, input bit high, input bit exact = 1'b0);
     if (j > 3) return 2.0 ** (7 - j);
+    if (exact) return high ? exact_hi[j] : exact_lo[j];
     return (high ? dut.weight_hi[j-1] : dut.weight_lo[j-1]) / 4.0;
   endfunction
 
   // back end behind stage k for residue r, in LSB, before quantization
-  function automatic real continuous(input int k, input real r);
+  function automatic real continuous(input int k, input real r, input bit exact = 1'b0);
     real  value, x;
     logic lo, hi;
     value = 0.0;
@@ -82,7 +89,7 @@ module bripipe_logic_tb;
     for (int j = k + 1; j <= 6; j++) begin
       lo = x > standin.threshold_lo[j];
       hi = x > standin.threshold_hi[j];
-      value += (lo ? weight(j, 0) : 0.0) + (hi ? weight(j, 1) : 0.0);
+      value += (lo ? weight(j, 0, exact) : 0.0) + (hi ? weight(j, 1, exact) : 0.0);
       x = standin.stage_residue(j, x, lo, hi);
     end
     return value + 2.0 * (x + 1.0);
@@ -119,8 +126,10 @@ module bripipe_logic_tb;
       #2;
       if (reset_seen && ($isunknown(ctl) || $isunknown(code) || $isunknown(cal_busy)))
         fail($sformatf("unknown output at %0t: ctl %b code %b cal_busy %b", $time, ctl, code, cal_busy));
-      if (reset_seen && cal_busy === 1'b0 && ctl !== '0)
-        fail($sformatf("ctl %b outside calibration at %0t", ctl, $time));
+      if (reset_seen && cal_busy === 1'b0 && ctl[17:0] !== '0)
+        fail($sformatf("stage controls %b outside calibration at %0t", ctl[17:0], $time));
+      if (reset_seen && dut.calibrate.running === 1'b0 && ctl[20:18] !== '0)
+        fail($sformatf("dither %b outside calibration at %0t", ctl[20:18], $time));
       #10;
     end
   end
@@ -158,7 +167,9 @@ module bripipe_logic_tb;
   endtask
 
   task automatic calibrate();
-    int started;
+    int  started;
+    real values [];
+    int  codes [];
     @(posedge lclk);
     #2 cal_start = 1'b1;
     @(posedge lclk);
@@ -169,17 +180,30 @@ module bripipe_logic_tb;
     while (cal_busy === 1'b1)
       @(posedge lclk) #2;
     if (standin.period - started != CalibrationPeriods)
-      fail($sformatf("calibration took %0d periods, expected %0d", standin.period - started, CalibrationPeriods));
-    $display("calibration: %0d periods from the start edge to the last write", standin.period - started);
+      fail($sformatf("cal_busy held for %0d periods, expected %0d", standin.period - started, CalibrationPeriods));
+    $display("calibration: cal_busy held for %0d periods", standin.period - started);
+
+    // The last coefficients are written while these samples are in the pipe,
+    // and report_centres compares their codes with a later conversion.
+    values = new[16];
+    codes  = new[16];
+    for (int i = 0; i < 16; i++) begin
+      values[i] = centre(8 + 16 * i);
+      codes[i]  = -1;
+    end
+    convert(values, codes);
+    for (int i = 0; i < 16; i++)
+      early[i] = observed[i];
+    if (dut.calibrate.running !== 1'b0)
+      fail("calibration still collecting after the first converted samples");
   endtask
 
-  // coefficients against the residues of Z, A, B and C read by the back end
+  // coefficients against the residues of A, B and C read by the back end
   task automatic check_coefficients();
-    real injection, z, a, b, c, measured, target, scale;
+    real injection, a, b, c, measured, target, scale;
     string name;
     for (int k = 3; k >= 1; k--) begin
       injection = standin.step_lo[k] / (2.0 * standin.gain[k]);
-      z = continuous(k, standin.stage_residue(k, 0.0, 1'b1, 1'b0));
       a = continuous(k, standin.stage_residue(k, injection, 1'b1, 1'b1));
       b = continuous(k, standin.stage_residue(k, injection, 1'b1, 1'b0));
       c = continuous(k, standin.stage_residue(k, -injection, 1'b1, 1'b0));
@@ -191,7 +215,7 @@ module bripipe_logic_tb;
           0: begin name = "W_hi"; measured = dut.weight_hi[k-1] / 4.0; target = b - a; end
           1: begin name = "W_lo"; measured = dut.weight_lo[k-1] / 4.0; target = b - c; end
           default: begin
-            name = "O"; measured = $signed(dut.offset[k-1]) / 4.0; target = z - 2.0 ** (7 - k);
+            name = "O"; measured = $signed(dut.offset[k-1]) / 4.0; target = 0.5 * (b + c) - 2.0 ** (7 - k);
           end
         endcase
         $display("stage %0d %-4s %8.3f LSB, back end reads %8.3f, analog %8.3f", k, name, measured, target,
@@ -201,6 +225,39 @@ module bripipe_logic_tb;
           fail($sformatf("stage %0d %s off by %0.3f LSB", k, name, measured - target));
       end
     end
+  endtask
+
+  // Own error of the calibration: the unquantized corrected value with the
+  // measured coefficients against the same with an exact calibration, over the
+  // input range, after an endpoint fit. The gain between the two is the part
+  // that the fit removes. Printed, not checked.
+  task automatic report_own_error(input string name);
+    localparam int Points = 4096;
+    real injection, a, b, c, x, own, first, last, line, worst, span, measured_offset;
+    for (int k = 3; k >= 1; k--) begin
+      injection   = standin.step_lo[k] / (2.0 * standin.gain[k]);
+      a           = continuous(k, standin.stage_residue(k, injection, 1'b1, 1'b1), 1'b1);
+      b           = continuous(k, standin.stage_residue(k, injection, 1'b1, 1'b0), 1'b1);
+      c           = continuous(k, standin.stage_residue(k, -injection, 1'b1, 1'b0), 1'b1);
+      exact_hi[k] = b - a;
+      exact_lo[k] = b - c;
+      if (k == 1)
+        exact_offset = 0.5 * (b + c) - 64.0;
+    end
+
+    measured_offset = $signed(dut.offset[0]) / 4.0;
+    first = (continuous(0, centre(0)) - measured_offset) - (continuous(0, centre(0), 1'b1) - exact_offset);
+    last  = (continuous(0, centre(255)) - measured_offset) - (continuous(0, centre(255), 1'b1) - exact_offset);
+    span  = continuous(0, centre(255), 1'b1) - continuous(0, centre(0), 1'b1);
+    worst = 0.0;
+    for (int i = 0; i < Points; i++) begin
+      x    = centre(0) + (centre(255) - centre(0)) * i / (Points - 1);
+      own  = (continuous(0, x) - measured_offset) - (continuous(0, x, 1'b1) - exact_offset);
+      line = first + (last - first) * i / (Points - 1);
+      if (magnitude(own - line) > magnitude(worst)) worst = own - line;
+    end
+    $display("%s: calibration's own error %0.3f LSB after an endpoint fit, gain error %0.2f %% (aim: below 0.25 LSB, not checked)",
+             name, worst, 100.0 * (last - first) / span);
   endtask
 
   // Ramp of 16 steps an LSB. Transition levels come from the code histogram,
@@ -262,6 +319,10 @@ module bripipe_logic_tb;
       codes[i]  = -1;
     end
     convert(values, codes);
+    for (int i = 0; i < 16; i++)
+      if (observed[i] != early[i])
+        fail($sformatf("%s: code %0d of the centre of %0d, %0d right after calibration", name, observed[i],
+                       8 + 16 * i, early[i]));
     slope = real'(observed[15] - observed[0]) / 15.0;
     worst = 0.0;
     for (int i = 0; i < 16; i++) begin
@@ -335,6 +396,7 @@ module bripipe_logic_tb;
 
     calibrate();
     check_coefficients();
+    report_own_error("first error set");
     check_ramp("first error set, calibrated", 1'b1);
     report_centres("first error set");
 
@@ -344,6 +406,7 @@ module bripipe_logic_tb;
     check_ramp("second error set, nominal coefficients", 1'b0);
     calibrate();
     check_coefficients();
+    report_own_error("second error set");
     check_ramp("second error set, calibrated", 1'b1);
     report_centres("second error set");
 
