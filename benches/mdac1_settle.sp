@@ -5,8 +5,10 @@
 * Two quiet periods are followed by five samples: -0.475 V in a normal
 * period, then +0.475, -0.475, +0.15 and -0.15 V, each after a sample of the
 * opposite decision and each with its amplify phase stretched by holding the
-* clock low for 50 ns more. The input moves 5 ns into each amplify phase. The
-* waveforms go to settle.txt for the post script.
+* clock low for 50 ns more. The last is held low for 475 ns more, so that a
+* tail slower than the other stretched phases, such as a booster doublet,
+* shows against its final value. The input moves 5 ns into each amplify
+* phase. The waveforms go to settle.txt for the post script.
 
 .include ../spice/stage1.spice
 .include ../spice/stage2.spice
@@ -41,7 +43,7 @@ vclk  clks 0 pwl(
 + 77.5n 0  102n 0  102.5n {vddc}  127n {vddc}  127.5n 0  152n 0  152.5n {vddc}
 + 177n {vddc}  177.5n 0  252n 0  252.5n {vddc}  277n {vddc}  277.5n 0  352n 0
 + 352.5n {vddc}  377n {vddc}  377.5n 0  452n 0  452.5n {vddc}  477n {vddc}
-+ 477.5n 0  552n 0  552.5n {vddc}
++ 477.5n 0  977n 0  977.5n {vddc}
 + )
 rclk  clks clk 50
 xwclk clk 0 cparasitic c=20f
@@ -117,7 +119,7 @@ xw22 lclk  0 cparasitic c=20f
 set num_threads=1
 set norefvalue
 save v(xs1.xmdac.fbt) v(r1p) v(r1n) v(vinp) v(vinn) v(dec0) v(dec1)
-tran 50p 555n 0 100p
+tran 50p 980n 0 100p
 let vd = v(r1p) - v(r1n)
 let vin = v(vinp) - v(vinn)
 wrdata settle.txt v(xs1.xmdac.fbt) vd vin v(dec0) v(dec1)

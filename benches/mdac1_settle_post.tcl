@@ -6,8 +6,10 @@ source [file join [pwd] scripts measure.tcl]
 
 namespace eval settle {
     variable settle_time 22e-9
+    variable late_time   70e-9
     variable final_lead  3e-9
     variable least_phase 60e-9
+    variable long_phase  300e-9
     variable cases       4
 }
 
@@ -77,11 +79,16 @@ proc settle::fit {inputs decisions residues} {
 # 1.5 ns the next stage's top-plate switches open and kick the output, after
 # that stage has frozen its charge. Full-scale inputs must have been decided
 # the right way, or the bench is void.
+# The longest phase must last 300 ns. Its error 70 ns in, where the other
+# phases are already read as final, shows any tail slower than those phases,
+# such as a booster doublet.
 
 proc settle::figures {path} {
     variable settle_time
+    variable late_time
     variable final_lead
     variable least_phase
+    variable long_phase
     variable cases
 
     lassign [measure::read_columns $path {0 1 3 5 7 9}] times gate residue input low high
@@ -90,6 +97,7 @@ proc settle::figures {path} {
     set worst 0.0
     set inputs {}; set decisions {}; set finals {}
     set stretched 0
+    set longest 0.0
     foreach phase [crossings $times $gate] {
         lassign $phase rise fall
         if {$fall - $rise < $least_phase} { continue }
@@ -100,6 +108,13 @@ proc settle::figures {path} {
         set final [measure::value_at $times $residue $late]
         set error [measure::settle_error $early $final]
         if {$error > $worst} { set worst $error }
+
+        if {$fall - $rise > $longest} {
+            set longest [expr {$fall - $rise}]
+            set middle [measure::value_at $times $residue [expr {$rise + $late_time}]]
+            set long_early $error
+            set long_late [measure::settle_error $middle $final]
+        }
 
         set x [measure::value_at $times $input $rise]
         set d [expr {([measure::value_at $times $low $late] > $logic)
@@ -114,9 +129,12 @@ proc settle::figures {path} {
     if {$stretched != $cases} {
         error "$path holds $stretched stretched amplify phases, expected $cases"
     }
+    if {$longest < $long_phase} {
+        error "$path has no amplify phase of [format %.0f [expr {$long_phase * 1e9}]] ns for the final value"
+    }
 
     lassign [fit $inputs $decisions $finals] gain step
-    return [list $worst $gain $step]
+    return [list $worst $gain $step $long_early $long_late]
 }
 
 # ------------------------------------------------------------------------------
@@ -128,7 +146,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 1
 }
 if {[catch {
-    lassign [settle::figures [file join $env(SIGNOFF_DIR) settle.txt]] worst gain step
+    lassign [settle::figures [file join $env(SIGNOFF_DIR) settle.txt]] worst gain step long_early long_late
 } message]} {
     puts stderr "mdac1_settle_post: $message"
     exit 1
@@ -137,3 +155,5 @@ if {[catch {
 puts [format "settle_error_pct = %.5f" $worst]
 puts [format "stage_gain = %.5f" $gain]
 puts [format "dac_step_mv = %.2f" [expr {1000.0 * $step}]]
+puts [format "long_phase_error_22ns_pct = %.5f" $long_early]
+puts [format "long_phase_error_70ns_pct = %.5f" $long_late]

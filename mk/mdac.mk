@@ -1,15 +1,16 @@
 # ------------------------------------------------------------------------------
-# mdac.mk  tests of the MDAC post scripts, hand-run OTA bench
+# mdac.mk  tests of the MDAC post scripts, hand-run OTA and corner runs
 # ------------------------------------------------------------------------------
 
 MDAC_BUILD := build/ota_gain
 CORNER     ?= tt
 
-.PHONY: test-mdac ota-gain
+.PHONY: test-mdac ota-gain crossed
 
-# post scripts of mdac1_settle and mdac1_loop on small data files, about 2 s
+# post scripts of mdac1_settle and the loop benches on small data files, about 3 s
 test-mdac:
 	tclsh tests/mdac1_post.test
+	tclsh tests/loop_post.test
 
 # OTA gain at zero and full swing at one corner, not part of CI:
 # make ota-gain CORNER=ss_hot
@@ -34,3 +35,8 @@ ota-gain:
 	grep -E "^[a-z0-9_]+ = |ota1_gain:" run.log; \
 	test $$status -eq 0 && test $$(grep -c -E "^gain_[a-z_]+_db = -?[0-9]" run.log) -eq 2 && \
 	! grep -q "ota1_gain:" run.log
+
+# stage-1 loop, settling and common-mode start-up at the crossed corners of
+# corners/crossed.toml, not part of CI, about 25 minutes on three cores
+crossed:
+	signoff sim corners/crossed.toml mdac1_loop mdac1_settle mdac1_cmfb -j 3 --out build/crossed

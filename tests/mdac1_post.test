@@ -43,6 +43,8 @@ proc post {script folder} {
 # The case files hold four stretched amplify phases with inputs +0.475,
 # -0.475, +0.15 and -0.15 V, residues 1.98 * input - 0.49 * decision, and
 # errors of 0.15, 0.05, 0.10 and 0.02 % at 22 ns, the worst first or last.
+# The last phase lasts 500 ns. In settle_doublet its residue is still 0.05 %
+# off its final value 70 ns in, after 0.07 % at 22 ns.
 
 test settle-worst-first {the worst error is found in the first phase} -body {
     set figures [post mdac1_settle_post.tcl [file join $cases settle_worst_first]]
@@ -57,6 +59,26 @@ test settle-worst-last {the worst error is found in the last phase} -body {
 test settle-gain {gain and DAC step come out of the fit with their signs} -body {
     set figures [post mdac1_settle_post.tcl [file join $cases settle_worst_first]]
     list [near [dict get $figures stage_gain] 1.98 1e-4] [near [dict get $figures dac_step_mv] 490.0 0.05]
+} -result {1 1}
+
+test settle-long-phase {the long phase's own errors are printed} -body {
+    set figures [post mdac1_settle_post.tcl [file join $cases settle_worst_last]]
+    list [dict get $figures exit] \
+        [near [dict get $figures long_phase_error_22ns_pct] 0.15 1e-4] \
+        [near [dict get $figures long_phase_error_70ns_pct] 0.0 1e-4]
+} -result {0 1 1}
+
+test settle-doublet {a slow tail shows 70 ns into the long phase} -body {
+    set figures [post mdac1_settle_post.tcl [file join $cases settle_doublet]]
+    list [dict get $figures exit] \
+        [near [dict get $figures long_phase_error_22ns_pct] 0.07 1e-4] \
+        [near [dict get $figures long_phase_error_70ns_pct] 0.05 1e-4] \
+        [near [dict get $figures settle_error_pct] 0.15 1e-4]
+} -result {0 1 1 1}
+
+test settle-short-last {a run without a long phase fails} -body {
+    set figures [post mdac1_settle_post.tcl [file join $cases settle_short_last]]
+    list [dict get $figures exit] [string match "*no amplify phase of 300 ns*" [dict get $figures text]]
 } -result {1 1}
 
 test settle-wrong-decision {a full-scale input decided the wrong way fails} -body {
@@ -79,58 +101,6 @@ test settle-missing {a run folder without settle.txt fails} -body {
     list [dict get $figures exit] [string match "*missing*" [dict get $figures text]]
 } -cleanup {
     removeDirectory settle_missing
-} -result {1 1}
-
-# ------------------------------------------------------------------------------
-# loop gain
-# ------------------------------------------------------------------------------
-# Differential loop 1000 / ((1 + jf/100 kHz)(1 + jf/200 MHz)), common-mode loop
-# -30 / ((1 + jf/1 MHz)(1 + jf/100 MHz)), 20 points a decade from 10 kHz, so
-# the first point of the differential loop lies 0.04 dB below 60 dB. The exact
-# margins are found here by bisection on |T| = 1.
-
-proc exact_loop {a0 f1 f2} {
-    set low 1e3
-    set high 1e11
-    for {set i 0} {$i < 200} {incr i} {
-        set f [expr {sqrt($low * $high)}]
-        set magnitude [expr {$a0 / sqrt((1 + ($f / $f1) ** 2) * (1 + ($f / $f2) ** 2))}]
-        if {$magnitude > 1} { set low $f } else { set high $f }
-    }
-    set margin [expr {180.0 - (atan($f / $f1) + atan($f / $f2)) * 180.0 / acos(-1)}]
-    return [list $margin [expr {$f / 1e6}]]
-}
-
-test loop-differential {differential margin, crossover and DC gain} -body {
-    set figures [post mdac1_loop_post.tcl [file join $cases loop_known]]
-    lassign [exact_loop 1000.0 1e5 2e8] margin unity
-    list [dict get $figures exit] \
-        [near [dict get $figures phase_margin_deg] $margin 0.3] \
-        [near [dict get $figures unity_gain_mhz] $unity [expr {0.01 * $unity}]] \
-        [near [dict get $figures dc_loop_gain_db] 59.96 0.01]
-} -result {0 1 1 1}
-
-test loop-common-mode {common-mode margin with the opposite probe sign} -body {
-    set figures [post mdac1_loop_post.tcl [file join $cases loop_known]]
-    lassign [exact_loop 30.0 1e6 1e8] margin unity
-    list [near [dict get $figures cm_phase_margin_deg] $margin 0.3] \
-        [near [dict get $figures cm_unity_gain_mhz] $unity [expr {0.01 * $unity}]] \
-        [near [dict get $figures cm_dc_loop_gain_db] 29.54 0.01]
-} -result {1 1 1}
-
-test loop-margins-differ {the two loops are not confused} -body {
-    set figures [post mdac1_loop_post.tcl [file join $cases loop_known]]
-    expr {abs([dict get $figures phase_margin_deg] - [dict get $figures cm_phase_margin_deg]) > 5}
-} -result 1
-
-test loop-missing {a run folder without loop_cm.txt fails} -body {
-    set figures [post mdac1_loop_post.tcl [file join $cases loop_missing]]
-    list [dict get $figures exit] [string match "*loop_cm.txt is missing*" [dict get $figures text]]
-} -result {1 1}
-
-test loop-garbled {a line that is no number fails} -body {
-    set figures [post mdac1_loop_post.tcl [file join $cases loop_garbled]]
-    list [dict get $figures exit] [string match "*not a number*" [dict get $figures text]]
 } -result {1 1}
 
 set failed $tcltest::numTests(Failed)

@@ -1,0 +1,388 @@
+* stage6_loop  stage-6 loop gains at zero and full-scale residue
+* ------------------------------------------------------------------------------
+* stage6_loop.sp  stage-6 loop gains from settled amplify phases
+* ------------------------------------------------------------------------------
+* The method is that of mdac1_loop: one transient ends two stretched amplify
+* phases, the first with zero input and D = 0 (residue zero, at 200 ns), the
+* second with +0.525 V and D = +1 (residue about +0.55 V, at 300 ns). For
+* each, the floating nodes are held at that instant's values through 1 TH
+* inductors, whose series resistors drop to 1 ohm only for the operating point
+* of the AC runs, and the decision lines and inputs take that instant's levels
+* as their DC values. The stage samples on p1 and amplifies on p2 here,
+* whatever its place in the converter, and is loaded by the flash.
+* mdac3 has no loop-test mode, so every loop is broken by handing the devices
+* at the break over to copies outside the cell: the feedback switches for the
+* differential loop, the common-mode sinks (xmf1, xmf2) behind the CMFB node
+* for the common-mode loop, and each NMOS cascode behind its booster output.
+* A copy runs at mult = 1e-6 until its loop is measured, and the cell's own
+* device at 1e-6 while the copy stands in, so the circuit is the same either
+* way. The copies keep the cell's drain and source order, since the kit gives
+* even-finger devices unequal drain and source junctions.
+
+* reltol is relaxed to 1e-3 and the step limit raised to 0.5 ns, as in
+* mdac1_loop. rshunt gives the nodes that float in the unlatched comparators a
+* path to ground. Without it an operating point at full residue failed to
+* converge at ss_cold and fell back to a transient op 0.3 V off the held
+* values.
+.option reltol=1e-3 rshunt=1e12
+
+* ------------------------------------------------------------------------------
+* supplies, bias and references
+* ------------------------------------------------------------------------------
+vsa   vdda 0 {vdd}
+vsc   vddc 0 {vddc}
+iref  vdda ibias 10u
+xbias vdda 0 ibias vbp vbpc vbnc vbn vcmi vrst bias
+
+vrp   refps 0 {0.55+vref/2}
+rrp   refps refpl 10
+lrp   refpl refp 1n
+vrn   refns 0 {0.55-vref/2}
+rrn   refns refnl 10
+lrn   refnl refn 1n
+xcref refp refn cap_cmim w=81.6u l=81.6u
+vcms  vcms 0 0.55
+rcm   vcms vcml 10
+lcm   vcml vcm 1n
+xccm  vcm 0 cap_cmim w=57.7u l=57.7u
+
+* ------------------------------------------------------------------------------
+* phases, decisions and input
+* ------------------------------------------------------------------------------
+* dlp and dhn set D = 0 up to 200 ns, dlp and dhp set D = +1 after it.
+vp1 p1s 0 pwl(
++ 0 0  1n 0  1.1n {vddc}  25.5n {vddc}  25.6n 0  51n 0  51.1n {vddc}
++ 75.5n {vddc}  75.6n 0  101n 0  101.1n {vddc}  125.5n {vddc}  125.6n 0  201n 0
++ 201.1n {vddc}  225.5n {vddc}  225.6n 0
++ )
+vp1e p1es 0 pwl(
++ 0 0  1n 0  1.1n {vddc}  25.2n {vddc}  25.3n 0  51n 0  51.1n {vddc}
++ 75.2n {vddc}  75.3n 0  101n 0  101.1n {vddc}  125.2n {vddc}  125.3n 0  201n 0
++ 201.1n {vddc}  225.2n {vddc}  225.3n 0
++ )
+vp2 p2s 0 pwl(
++ 0 {vddc}  0.5n {vddc}  0.6n 0  26n 0  26.1n {vddc}  50.5n {vddc}  50.6n 0
++ 76n 0  76.1n {vddc}  100.5n {vddc}  100.6n 0  126n 0  126.1n {vddc}  200.5n {vddc}
++ 200.6n 0  226n 0  226.1n {vddc}
++ )
+vp2e p2es 0 pwl(
++ 0 {vddc}  0.2n {vddc}  0.3n 0  26n 0  26.1n {vddc}  50.2n {vddc}  50.3n 0
++ 76n 0  76.1n {vddc}  100.2n {vddc}  100.3n 0  126n 0  126.1n {vddc}  200.2n {vddc}
++ 200.3n 0  226n 0  226.1n {vddc}
++ )
+vdlp dlps 0 dc {vddc} pwl(
++ 0 {vddc}  0.5n {vddc}  0.6n 0  27.5n 0  27.6n {vddc}  50.5n {vddc}  50.6n 0
++ 77.5n 0  77.6n {vddc}  100.5n {vddc}  100.6n 0  127.5n 0  127.6n {vddc}  200.5n {vddc}
++ 200.6n 0  227.5n 0  227.6n {vddc}
++ )
+vdhn dhns 0 dc {vddc} pwl(
++ 0 {vddc}  0.5n {vddc}  0.6n 0  27.5n 0  27.6n {vddc}  50.5n {vddc}  50.6n 0
++ 77.5n 0  77.6n {vddc}  100.5n {vddc}  100.6n 0  127.5n 0  127.6n {vddc}  200.5n {vddc}
++ 200.6n 0
++ )
+vdhp dhps 0 dc 0 pwl(
++ 0 0  227.5n 0  227.6n {vddc}
++ )
+rp1   p1s  p1  50
+rp1e  p1es p1e 50
+rp2   p2s  p2  50
+rp2e  p2es p2e 50
+rdlp  dlps dlp 50
+rdhn  dhns dhn 50
+rdhp  dhps dhp 50
+vinp  inps 0 dc 0.55 pwl(0 0.55  200.6n 0.55  200.7n 0.8125)
+vinn  inns 0 dc 0.55 pwl(0 0.55  200.6n 0.55  200.7n 0.2875)
+rinp  inps inp 50
+rinn  inns inn 50
+xwip  inp 0 cparasitic c=8f
+xwin  inn 0 cparasitic c=8f
+
+* ------------------------------------------------------------------------------
+* stage 6
+* ------------------------------------------------------------------------------
+xdut  vdda vddc 0 inp inn outp outn refp refn vcm vcmi vbp vbpc vbnc vbn
++     p1 p1e p2 0 0 0 dlp 0 dhp dhn mdac3
+xwop  outp 0 cparasitic c=8f
+xwon  outn 0 cparasitic c=8f
+
+* feedback path: Tian probe, then copies of the feedback switches
+vfp   xfp outp dc 0 ac 0
+ifp   0 xfp dc 0 ac 0
+xfpn  xdut.botfp xdut.pat xfp 0    sg13_lv_nmos w=3u l=0.26u ng=1
+xfpp  xdut.botfp xdut.pab xfp vdda sg13_lv_pmos w=6u l=0.26u ng=1
+vfn   xfn outn dc 0 ac 0
+ifn   0 xfn dc 0 ac 0
+xfnn  xdut.botfn xdut.pat xfn 0    sg13_lv_nmos w=3u l=0.26u ng=1
+xfnp  xdut.botfn xdut.pab xfn vdda sg13_lv_pmos w=6u l=0.26u ng=1
+
+* common-mode path: Tian probe from the CMFB node to copies of the sinks
+vcp   xcm xdut.ctrl dc 0 ac 0
+icp   0 xcm dc 0 ac 0
+xcmp  xdut.xota.foldp xcm 0 0 sg13_lv_nmos w=5u l=1u ng=1
+xcmn  xdut.xota.foldn xcm 0 0 sg13_lv_nmos w=5u l=1u ng=1
+
+* booster paths: Tian probe from the booster output to a copy of the cascode
+vgp   xgp xdut.xota.gatep dc 0 ac 0
+igp   0 xgp dc 0 ac 0
+xcasp outp xgp xdut.xota.foldp 0 sg13_lv_nmos w=30u l=0.5u ng=6
+vgn   xgn xdut.xota.gaten dc 0 ac 0
+ign   0 xgn dc 0 ac 0
+xcasn outn xgn xdut.xota.foldn 0 sg13_lv_nmos w=30u l=0.5u ng=6
+
+* ------------------------------------------------------------------------------
+* flash, sampling on p2, dither off
+* ------------------------------------------------------------------------------
+* The flash is never latched, since its latch fires only while this stage
+* samples.
+xflash vdda 0 outp outn refp refn vcm vrst p2 p2e p1 0 0 0 0 q0 q1 q2 flash2
+xwq0  q0 0 cparasitic c=10f
+xwq1  q1 0 cparasitic c=10f
+xwq2  q2 0 cparasitic c=10f
+
+* ------------------------------------------------------------------------------
+* holds for the floating nodes
+* ------------------------------------------------------------------------------
+rhoutp    outp        houtp_a 1e9
+lhoutp    houtp_a houtp_b 1e12
+vhoutp    houtp_b 0 0.5
+rhoutn    outn        houtn_a 1e9
+lhoutn    houtn_a houtn_b 1e12
+vhoutn    houtn_b 0 0.5
+rhsump    xdut.sump   hsump_a 1e9
+lhsump    hsump_a hsump_b 1e12
+vhsump    hsump_b 0 0.5
+rhsumn    xdut.sumn   hsumn_a 1e9
+lhsumn    hsumn_a hsumn_b 1e12
+vhsumn    hsumn_b 0 0.5
+rhctrl    xdut.ctrl   hctrl_a 1e9
+lhctrl    hctrl_a hctrl_b 1e12
+vhctrl    hctrl_b 0 0.5
+
+.ic v(outp)=0.55 v(outn)=0.55 v(xdut.ctrl)=0.36
+
+.control
+set num_threads=1
+set norefvalue
+save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(xdut.ctrl) v(xdut.xota.foldp)
+save v(xdut.xota.foldn) v(xdut.xota.gatep) v(xdut.xota.gaten)
+save v(xdut.xota.tail) v(xdut.xota.loadp) v(xdut.xota.loadn) v(xdut.botap)
+save v(xdut.botbp) v(vddc)
+save v(xfp) v(xfn) v(xcm) v(xgp) v(xgn) i(vfp) i(vfn) i(vcp) i(vgp) i(vgn)
+
+* copies idle
+alter @n.xfpn.nsg13_lv_nmos[mult] = 1e-6
+alter @n.xfpp.nsg13_lv_pmos[mult] = 1e-6
+alter @n.xfnn.nsg13_lv_nmos[mult] = 1e-6
+alter @n.xfnp.nsg13_lv_pmos[mult] = 1e-6
+alter @n.xcmp.nsg13_lv_nmos[mult] = 1e-6
+alter @n.xcmn.nsg13_lv_nmos[mult] = 1e-6
+alter @n.xcasp.nsg13_lv_nmos[mult] = 1e-6
+alter @n.xcasn.nsg13_lv_nmos[mult] = 1e-6
+
+* settle both amplify phases
+tran 50p 300n 0 500p
+* Values are taken by index, since meas would print each one as a figure.
+let zero_index = floor(mean(time lt 200e-9) * length(time) + 0.5)
+let full_index = length(time) - 1
+let zero_outp = v(outp)[zero_index]
+let zero_outn = v(outn)[zero_index]
+let zero_sump = v(xdut.sump)[zero_index]
+let zero_sumn = v(xdut.sumn)[zero_index]
+let zero_ctrl = v(xdut.ctrl)[zero_index]
+let zero_foldp = v(xdut.xota.foldp)[zero_index]
+let zero_foldn = v(xdut.xota.foldn)[zero_index]
+let zero_gatep = v(xdut.xota.gatep)[zero_index]
+let zero_gaten = v(xdut.xota.gaten)[zero_index]
+let zero_tail = v(xdut.xota.tail)[zero_index]
+let zero_loadp = v(xdut.xota.loadp)[zero_index]
+let zero_loadn = v(xdut.xota.loadn)[zero_index]
+let zero_botap = v(xdut.botap)[zero_index]
+let zero_botbp = v(xdut.botbp)[zero_index]
+let full_outp = v(outp)[full_index]
+let full_outn = v(outn)[full_index]
+let full_sump = v(xdut.sump)[full_index]
+let full_sumn = v(xdut.sumn)[full_index]
+let full_ctrl = v(xdut.ctrl)[full_index]
+let full_foldp = v(xdut.xota.foldp)[full_index]
+let full_foldn = v(xdut.xota.foldn)[full_index]
+let full_gatep = v(xdut.xota.gatep)[full_index]
+let full_gaten = v(xdut.xota.gaten)[full_index]
+let full_tail = v(xdut.xota.tail)[full_index]
+let full_loadp = v(xdut.xota.loadp)[full_index]
+let full_loadn = v(xdut.xota.loadn)[full_index]
+let full_botap = v(xdut.botap)[full_index]
+let full_botbp = v(xdut.botbp)[full_index]
+let high = v(vddc)[0]
+let worst_shift = 0
+
+foreach case zero full
+  setplot tran1
+
+  * hold the floating nodes at this instant
+  alter vhoutp dc = {$case}_outp
+  alter rhoutp = 1
+  alter vhoutn dc = {$case}_outn
+  alter rhoutn = 1
+  alter vhsump dc = {$case}_sump
+  alter rhsump = 1
+  alter vhsumn dc = {$case}_sumn
+  alter rhsumn = 1
+  alter vhctrl dc = {$case}_ctrl
+  alter rhctrl = 1
+  op
+  let shift = 0
+  let shift = max(shift, abs(v(outp) - tran1.{$case}_outp))
+  let shift = max(shift, abs(v(outn) - tran1.{$case}_outn))
+  let shift = max(shift, abs(v(xdut.sump) - tran1.{$case}_sump))
+  let shift = max(shift, abs(v(xdut.sumn) - tran1.{$case}_sumn))
+  let shift = max(shift, abs(v(xdut.ctrl) - tran1.{$case}_ctrl))
+  let shift = max(shift, abs(v(xdut.xota.foldp) - tran1.{$case}_foldp))
+  let shift = max(shift, abs(v(xdut.xota.foldn) - tran1.{$case}_foldn))
+  let shift = max(shift, abs(v(xdut.xota.gatep) - tran1.{$case}_gatep))
+  let shift = max(shift, abs(v(xdut.xota.gaten) - tran1.{$case}_gaten))
+  let shift = max(shift, abs(v(xdut.xota.tail) - tran1.{$case}_tail))
+  let shift = max(shift, abs(v(xdut.xota.loadp) - tran1.{$case}_loadp))
+  let shift = max(shift, abs(v(xdut.xota.loadn) - tran1.{$case}_loadn))
+  let shift = max(shift, abs(v(xdut.botap) - tran1.{$case}_botap))
+  let shift = max(shift, abs(v(xdut.botbp) - tran1.{$case}_botbp))
+  let tran1.worst_shift = max(tran1.worst_shift, shift)
+
+  * differential loop, feedback switches handed to their copies
+  alter @n.xdut.xsfop.xn.nsg13_lv_nmos[mult] = 1e-6
+  alter @n.xdut.xsfop.xp.nsg13_lv_pmos[mult] = 1e-6
+  alter @n.xdut.xsfon.xn.nsg13_lv_nmos[mult] = 1e-6
+  alter @n.xdut.xsfon.xp.nsg13_lv_pmos[mult] = 1e-6
+  alter @n.xfpn.nsg13_lv_nmos[mult] = 1
+  alter @n.xfpp.nsg13_lv_pmos[mult] = 1
+  alter @n.xfnn.nsg13_lv_nmos[mult] = 1
+  alter @n.xfnp.nsg13_lv_pmos[mult] = 1
+  op
+  let shift = 0
+  let shift = max(shift, abs(v(outp) - tran1.{$case}_outp))
+  let shift = max(shift, abs(v(outn) - tran1.{$case}_outn))
+  let shift = max(shift, abs(v(xdut.sump) - tran1.{$case}_sump))
+  let shift = max(shift, abs(v(xdut.sumn) - tran1.{$case}_sumn))
+  let tran1.worst_shift = max(tran1.worst_shift, shift)
+  alter vfp acmag = 1
+  alter vfn acmag = -1
+  ac dec 20 10k 10g
+  let dv1 = (v(xfp)-v(xfn))/2
+  let di1 = (i(vfp)-i(vfn))/2
+  set first = $curplot
+  alter vfp acmag = 0
+  alter vfn acmag = 0
+  alter ifp acmag = 1
+  alter ifn acmag = -1
+  ac dec 20 10k 10g
+  let dv2 = (v(xfp)-v(xfn))/2
+  let di2 = (i(vfp)-i(vfn))/2
+  let tdiff = -1/(1 - 1/(2*({$first}.di1*dv2 - {$first}.dv1*di2) + {$first}.dv1 + di2))
+  wrdata loop_diff_{$case}.txt tdiff
+  alter ifp acmag = 0
+  alter ifn acmag = 0
+  alter @n.xdut.xsfop.xn.nsg13_lv_nmos[mult] = 1
+  alter @n.xdut.xsfop.xp.nsg13_lv_pmos[mult] = 1
+  alter @n.xdut.xsfon.xn.nsg13_lv_nmos[mult] = 1
+  alter @n.xdut.xsfon.xp.nsg13_lv_pmos[mult] = 1
+  alter @n.xfpn.nsg13_lv_nmos[mult] = 1e-6
+  alter @n.xfpp.nsg13_lv_pmos[mult] = 1e-6
+  alter @n.xfnn.nsg13_lv_nmos[mult] = 1e-6
+  alter @n.xfnp.nsg13_lv_pmos[mult] = 1e-6
+
+  * common-mode loop, sinks handed to their copies
+  alter @n.xdut.xota.xmf1.nsg13_lv_nmos[mult] = 1e-6
+  alter @n.xdut.xota.xmf2.nsg13_lv_nmos[mult] = 1e-6
+  alter @n.xcmp.nsg13_lv_nmos[mult] = 1
+  alter @n.xcmn.nsg13_lv_nmos[mult] = 1
+  op
+  let shift = 0
+  let shift = max(shift, abs(v(outp) - tran1.{$case}_outp))
+  let shift = max(shift, abs(v(outn) - tran1.{$case}_outn))
+  let shift = max(shift, abs(v(xdut.ctrl) - tran1.{$case}_ctrl))
+  let shift = max(shift, abs(v(xdut.xota.foldp) - tran1.{$case}_foldp))
+  let shift = max(shift, abs(v(xdut.xota.foldn) - tran1.{$case}_foldn))
+  let tran1.worst_shift = max(tran1.worst_shift, shift)
+  alter vcp acmag = 1
+  ac dec 20 10k 10g
+  let pv1 = v(xcm)
+  let pi1 = i(vcp)
+  set first = $curplot
+  alter vcp acmag = 0
+  alter icp acmag = 1
+  ac dec 20 10k 10g
+  let pv2 = v(xcm)
+  let pi2 = i(vcp)
+  let tcm = -1/(1 - 1/(2*({$first}.pi1*pv2 - {$first}.pv1*pi2) + {$first}.pv1 + pi2))
+  wrdata loop_cm_{$case}.txt tcm
+  alter icp acmag = 0
+  alter @n.xdut.xota.xmf1.nsg13_lv_nmos[mult] = 1
+  alter @n.xdut.xota.xmf2.nsg13_lv_nmos[mult] = 1
+  alter @n.xcmp.nsg13_lv_nmos[mult] = 1e-6
+  alter @n.xcmn.nsg13_lv_nmos[mult] = 1e-6
+
+  * booster loop of the positive side, cascode handed to its copy
+  alter @n.xdut.xota.xmn1.nsg13_lv_nmos[mult] = 1e-6
+  alter @n.xcasp.nsg13_lv_nmos[mult] = 1
+  op
+  let shift = 0
+  let shift = max(shift, abs(v(outp) - tran1.{$case}_outp))
+  let shift = max(shift, abs(v(outn) - tran1.{$case}_outn))
+  let shift = max(shift, abs(v(xdut.xota.foldp) - tran1.{$case}_foldp))
+  let shift = max(shift, abs(v(xdut.xota.gatep) - tran1.{$case}_gatep))
+  let tran1.worst_shift = max(tran1.worst_shift, shift)
+  alter vgp acmag = 1
+  ac dec 20 10k 10g
+  let pv1 = v(xgp)
+  let pi1 = i(vgp)
+  set first = $curplot
+  alter vgp acmag = 0
+  alter igp acmag = 1
+  ac dec 20 10k 10g
+  let pv2 = v(xgp)
+  let pi2 = i(vgp)
+  let tboost = -1/(1 - 1/(2*({$first}.pi1*pv2 - {$first}.pv1*pi2) + {$first}.pv1 + pi2))
+  wrdata loop_boostp_{$case}.txt tboost
+  alter igp acmag = 0
+  alter @n.xdut.xota.xmn1.nsg13_lv_nmos[mult] = 1
+  alter @n.xcasp.nsg13_lv_nmos[mult] = 1e-6
+
+  * booster loop of the negative side, cascode handed to its copy
+  alter @n.xdut.xota.xmn2.nsg13_lv_nmos[mult] = 1e-6
+  alter @n.xcasn.nsg13_lv_nmos[mult] = 1
+  op
+  let shift = 0
+  let shift = max(shift, abs(v(outp) - tran1.{$case}_outp))
+  let shift = max(shift, abs(v(outn) - tran1.{$case}_outn))
+  let shift = max(shift, abs(v(xdut.xota.foldn) - tran1.{$case}_foldn))
+  let shift = max(shift, abs(v(xdut.xota.gaten) - tran1.{$case}_gaten))
+  let tran1.worst_shift = max(tran1.worst_shift, shift)
+  alter vgn acmag = 1
+  ac dec 20 10k 10g
+  let pv1 = v(xgn)
+  let pi1 = i(vgn)
+  set first = $curplot
+  alter vgn acmag = 0
+  alter ign acmag = 1
+  ac dec 20 10k 10g
+  let pv2 = v(xgn)
+  let pi2 = i(vgn)
+  let tboost = -1/(1 - 1/(2*({$first}.pi1*pv2 - {$first}.pv1*pi2) + {$first}.pv1 + pi2))
+  wrdata loop_boostn_{$case}.txt tboost
+  alter ign acmag = 0
+  alter @n.xdut.xota.xmn2.nsg13_lv_nmos[mult] = 1
+  alter @n.xcasn.nsg13_lv_nmos[mult] = 1e-6
+
+  * the full-residue levels take over after the first pass
+  alter vdhn dc = 0
+  alter vdhp dc = tran1.high
+  alter vinp dc = 0.8125
+  alter vinn dc = 0.2875
+end
+
+setplot tran1
+let bias_shift = 1000*worst_shift
+let full_residue = 1000*(full_outp - full_outn)
+echo "stage6_bias_shift_mv = $&bias_shift"
+echo "stage6_full_residue_mv = $&full_residue"
+.endc
+.end
