@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * stage3_loop.sp  stage-3 loop gains from settled amplify phases
 * ------------------------------------------------------------------------------
-* The method is that of mdac1_loop: one transient ends two stretched amplify
+* The method is that of mdac1_loop. One transient ends two stretched amplify
 * phases, the first with zero input and D = 0 (residue zero, at 200 ns), the
 * second with +0.525 V and D = +1 (residue about +0.55 V, at 300 ns). For
 * each, the floating nodes are held at that instant's values through 1 TH

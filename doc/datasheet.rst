@@ -181,9 +181,13 @@ All figures are simulated on the schematic; nothing is drawn or extracted yet.
 Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and
 ff_cold (1.32 V, -20 C), the reference fixed at 0.5 V. "CI run" is
 ``signoff run signoff/bripipe.toml`` in the CI run of 2026-12-20 on a clean
-clone (commit 531501b); "block run" is ``signoff sim signoff/bripipe.toml
-mdac1_settle mdac1_loop mdac1_cmfb`` of the same day, whose figures the CI run
-repeated exactly. Each figure is the worst over the corners that its row
+clone (commit 531501b). "Loop runs" are ``signoff sim signoff/bripipe.toml
+BENCH --corner CORNER`` of mdac1_settle, mdac1_loop, mdac1_cmfb and the stage
+loop benches at each corner, run on 2026-12-20 on the tree of commit 55bd5ed,
+after the booster mirrors were shortened (Section 4.1). On that tree the
+static and calibrate benches were run at tt and ss_cold without mismatch
+samples and repeated the CI run's figures, and the other whole-converter runs
+were not repeated. Each figure is the worst over the corners that its row
 names, and the corner is given.
 
 .. list-table::
@@ -257,23 +261,28 @@ names, and the corner is given.
    * - Stage-1 settling error
      - 22 ns into amplify, worst of +-0.475 and +-0.15 V after the opposite decision
      - 0.2 %
-     - 0.067 % (ss_hot)
-     - block run
+     - 0.013 % (ss_cold)
+     - loop runs, mdac1_settle
+   * - Stage-1 settling tail
+     - 70 ns into a 500 ns amplify phase, from its final value
+     - 0.02 %
+     - 0.00003 % (ss_cold)
+     - loop runs, mdac1_settle
    * - Stage-1 phase margin
-     - with the sampling load
-     - 60 deg
-     - 73.0 deg (ss_cold)
-     - block run
+     - with the sampling load, zero and full-scale residue
+     - 60 deg (stretch 75)
+     - 75.7 deg (ss_cold, zero residue; ff_cold, full residue)
+     - loop runs, mdac1_loop
    * - Common-mode phase margin
-     - with the sampling load
+     - with the sampling load, zero and full-scale residue
      - 60 deg
-     - 95.1 deg (ss_cold)
-     - block run
+     - 95.4 deg (ss_cold)
+     - loop runs, mdac1_loop
    * - Output common mode after a rail start
      - 1 us, from either rail
      - 20 mV
-     - 10.2 mV (ss_cold)
-     - block run
+     - 8.5 mV (ss_cold)
+     - loop runs, mdac1_cmfb
    * - Comparator threshold error
      - mean +- 3 sigma, 30 mismatch samples
      - +-70 mV
@@ -284,6 +293,61 @@ names, and the corner is given.
      -
      - 0.39 ns
      - CI run, comparator
+
+4.1 Loop stability
+------------------
+
+Every feedback loop of each OTA is broken in its own MDAC in the amplify phase,
+with the next stage (or the flash) as its load: the differential loop at the
+feedback switches, the common-mode loop at the CMFB, and each booster loop
+between the booster output and its cascode gate. Each is measured at zero
+residue and at a full-scale residue of about +0.55 V (D = +1, input
++0.525 V), which puts the outputs beyond vcm +- 0.25 V. The project asks 60
+degrees of every loop. The smallest margin of each loop over both residues and
+the four corners is listed below, with its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Load
+     - Differential
+     - Common mode
+     - Boosters
+     - Run
+   * - 1
+     - stage-2 MDAC and comparator inputs
+     - 75.7 deg (ss_cold)
+     - 95.4 deg (ss_cold)
+     - 70.1 deg (ff_cold)
+     - loop runs, mdac1_loop
+   * - 2
+     - stage-3 MDAC and two comparators
+     - 76.3 deg (ss_cold)
+     - 93.4 deg (ff_cold)
+     - 72.3 deg (ss_cold)
+     - loop runs, stage2_loop
+   * - 3 to 5
+     - next MDAC and two comparators
+     - 79.1 deg (ff_cold)
+     - 91.9 deg (ff_cold)
+     - 66.6 deg (ff_cold)
+     - loop runs, stage3_loop
+   * - 6
+     - flash
+     - 79.1 deg (ss_cold)
+     - 91.9 deg (ff_cold)
+     - 66.7 deg (ff_cold)
+     - loop runs, stage6_loop
+
+The booster mirrors run at L = 1 um. At L = 2 um their pole lay near the 70
+to 100 MHz crossover of the booster loops, and the loop benches, run before
+the change, gave 62.2 to 63.9 degrees for the stage-1 boosters, 59.7 degrees
+for the stage-3 boosters at tt and 73.0 degrees for stage 1's differential
+loop at ss_cold. Settling gained as well. mdac1_settle gave 0.067 % at ss_hot
+and 0.025 % at ss_cold with the long mirrors, against 0.005 % and 0.013 % now
+(same deck, schematic, runs of 2026-12-20). The OTA gain at full swing fell by
+0.4 dB to 57.6 dB at ss_hot (make ota-gain, schematic, same day).
 
 5. Timing
 =========

@@ -95,8 +95,9 @@ severity, the fix and the test or run that covers it.
      - A transient settles the amplify phase, the floating nodes are held at
        those values through very large inductors, and the loops are broken
        with Tian probes.
-     - phase_margin and cm_phase_margin; mdac1_loop prints how far its .ac
-       bias point lies from the settled transient
+     - phase_margin and cm_phase_margin; every loop bench prints how far its
+       .ac bias points lie from the settled transient, and the loop_bias_shift
+       rows hold that to 1 mV
 
 2. Second review
 ================

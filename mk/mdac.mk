@@ -37,6 +37,6 @@ ota-gain:
 	! grep -q "ota1_gain:" run.log
 
 # stage-1 loop, settling and common-mode start-up at the crossed corners of
-# corners/crossed.toml, not part of CI, about 25 minutes on three cores
+# corners/crossed.toml, not part of CI, about 42 CPU minutes, 15 on three cores
 crossed:
 	signoff sim corners/crossed.toml mdac1_loop mdac1_settle mdac1_cmfb -j 3 --out build/crossed

@@ -28,18 +28,29 @@ set by a capacitor ratio. Stages 4 to 6 are copies of the stage-3 cell.
 
 ## Results
 
-All figures are from the schematic (nothing is drawn or extracted yet), and
-all come from the CI run of 2026-12-20 on a clean clone (commit 531501b):
-`signoff run signoff/bripipe.toml`, which ended SIGNOFF OPEN. The worst corner
-is given where a row holds at every corner; the corners are tt, ss_hot,
-ss_cold and ff_cold.
+All figures are from the schematic (nothing is drawn or extracted yet). The
+whole-converter rows come from the CI run of 2026-12-20 on a clean clone
+(commit 531501b): `signoff run signoff/bripipe.toml`, which ended SIGNOFF
+OPEN. The stage-1 block rows and the loop rows come from the loop runs of
+2026-12-20 on the tree of commit 55bd5ed, which shortened the booster
+mirrors: `signoff sim signoff/bripipe.toml BENCH --corner CORNER` for each
+bench and corner. On that tree the static and calibrate benches were run at
+tt and ss_cold without mismatch samples and gave the CI run's figures again
+(raw 0 and 0.93 LSB, calibrated 0 and 0.67 LSB, 1.33 and 1.10 mW). The other
+corners and the mismatch samples of those benches were not rerun. The worst
+corner is given where a row holds at every corner; the corners are tt,
+ss_hot, ss_cold and ff_cold.
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
-| settling, stage 1 | <= 0.2 % | 0.067 % (ss_hot) | CI run | met |
-| phase margin, stage 1 | >= 60 deg (stretch 75) | 73.0 deg (ss_cold) | CI run | met; stretch missed |
-| common-mode phase margin | >= 60 deg | 95.1 deg (ss_cold) | CI run | met |
-| common mode 1 us after a rail start | <= 20 mV | 10.2 mV (ss_cold), settled in 5 to 6 periods | CI run | met |
+| settling, stage 1 | <= 0.2 % | 0.013 % (ss_cold) | loop runs | met |
+| settling tail, stage 1, 70 ns into a 500 ns phase | <= 0.02 % (own row) | 0.00003 % (ss_cold) | loop runs | met |
+| phase margin, stage 1, zero and full residue | >= 60 deg (stretch 75) | 75.7 deg (ss_cold and ff_cold) | loop runs | met, stretch met |
+| phase margin, stage 1, five crossed corners outside CI | >= 60 deg (stretch 75) | 74.2 deg (ss_cold_bcs) | crossed run (make crossed, commit 55bd5ed) | met, stretch missed |
+| common-mode phase margin | >= 60 deg | 95.4 deg (ss_cold) | loop runs | met |
+| booster loops, stage 1 | >= 60 deg (own row) | 70.1 deg (ff_cold) | loop runs | met |
+| loops of stages 2 to 6: differential, common mode, boosters | >= 60 deg (own rows) | 76.3, 91.9 and 66.6 deg | loop runs | met |
+| common mode 1 us after a rail start | <= 20 mV | 8.5 mV (ss_cold), settled in 5 to 6 periods | loop runs | met |
 | comparator thresholds, mean +- 3 sigma of 30 mismatch samples | +-70 mV | high -20.1 to +23.1 mV, low -35.3 to +35.0 mV (ss_hot) | CI run | met |
 | raw codes, endpoint fit | <= 4 LSB | 0.93 LSB (ss_cold; 0 at tt, ss_hot, ff_cold) | CI run | met |
 | raw codes, 3 mismatch samples at tt | <= 4 LSB | 0.93 LSB (sample 3) | CI run | met |
@@ -87,6 +98,13 @@ and prints `signoff/pending`.
 
     make test
 
+Stage 1's loop, settling and common-mode benches also run outside CI at five
+corners that cross process, supply, temperature and passives within the
+specification's ranges (about 42 CPU minutes). The results are recorded in
+Stage 1 at crossed corners, in doc/.
+
+    make crossed
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -96,5 +114,6 @@ and prints `signoff/pending`.
 | benches/ | ngspice decks and the Tcl of the whole-converter benches |
 | scripts/ | Tcl measurements |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
+| corners/ | configurations run by hand, outside CI |
 | tests/ | unit tests, cases/ (inputs written here), fixtures/ (taken from elsewhere), faults/ (planted patches) |
-| doc/ | datasheet, design review, failure notes |
+| doc/ | datasheet, design review, crossed corners, failure notes |
