@@ -32,6 +32,9 @@ convert: build
 unit:
 	tclsh tests/measure.test
 	tclsh tests/converter.test
+	tclsh tests/calibration.test
+	tclsh tests/deck.test
+	tclsh tests/calibrate_stage3.test
 
 # Every configuration runs whole, and the pending list is printed whatever the
 # verdicts, before the status is passed on.

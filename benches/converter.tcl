@@ -147,8 +147,8 @@ proc converter::pwl_text {points} {
 # codes (doc/failures/whole_converter_run_time.md gives the runs and times).
 # xmu=0.4 damps the trapezoidal rule, whose ringing at a clock edge stopped a
 # run at ff_cold (doc/failures/converter_trap_ringing.md).
-proc converter::options {} {
-    return "method=trap reltol=5e-3 xmu=0.4"
+proc converter::options {{reltol 5e-3}} {
+    return "method=trap reltol=$reltol xmu=0.4"
 }
 
 # The transient starts from initial conditions, not from an operating point:
@@ -158,7 +158,7 @@ proc converter::options {} {
 # through the decoupling capacitors; the bias lines start at their typical
 # levels (PMOS lines from vdda), the common-mode controls and residues near
 # their settled levels, and every other node at zero.
-proc converter::initial {options} {
+proc converter::initial {options {stages {1 2 3 4 5 6}}} {
     set vdd  [dict get $options vdd]
     set vddc [dict get $options vddc]
     set vref [dict get $options vref]
@@ -169,7 +169,7 @@ proc converter::initial {options} {
     lappend lines [format ".ic v(refp)=%g v(refp_l)=%g v(refn)=%g v(refn_l)=%g v(vcm)=0.55" $refp $refp $refn $refn]
     lappend lines [format ".ic v(xadc.vbp)=%g v(xadc.vbpc)=%g v(xadc.vrst)=0.75" [expr {$vdd - 0.42}] [expr {$vdd - 0.60}]]
     lappend lines ".ic v(xadc.vbn)=0.34 v(xadc.vbnc)=0.16 v(xadc.vcmi)=0.38"
-    for {set stage 1} {$stage <= 6} {incr stage} {
+    foreach stage $stages {
         lappend lines ".ic v(xadc.xs$stage.xmdac.ctrl)=0.34 v(xadc.r${stage}p)=0.55 v(xadc.r${stage}n)=0.55"
     }
     return $lines
@@ -181,6 +181,30 @@ proc converter::bus {name low high {suffix ""}} {
         lappend names $name$i$suffix
     }
     return $names
+}
+
+# Supplies, reference, vcm, bias current and clock through their source
+# impedances, as every whole-converter deck has them.
+proc converter::sources {ripple} {
+    return [list \
+        "* supplies, references and clock through their source impedances" \
+        "vsupa  vdda_src 0 dc {vdd}" \
+        "vripple vdda_src vdda_rip $ripple" \
+        "rsupa  vdda_rip vdda 0.2" \
+        "vsupc  vddc_src 0 dc {vddc}" \
+        "rsupc  vddc_src vddc 0.2" \
+        "vcmsrc vcm_src 0 dc 0.55" \
+        "rvcm   vcm_src vcm 10" \
+        "vrefp  refp_src 0 dc {0.55 + vref / 2}" \
+        "rrefp  refp_src refp_l 10" \
+        "lrefp  refp_l refp 1n" \
+        "vrefn  refn_src 0 dc {0.55 - vref / 2}" \
+        "rrefn  refn_src refn_l 10" \
+        "lrefn  refn_l refn 1n" \
+        "ibias  vdda_src ibias dc 10u" \
+        "rbias  vdda_src ibias 10meg" \
+        "vclk   clk_src 0 pulse(0 {vddc} 4.75n 0.5n 0.5n 24.5n 50n)" \
+        "rclk   clk_src clk 50"]
 }
 
 proc converter::deck {options title body} {
@@ -213,24 +237,7 @@ proc converter::deck {options title body} {
     lappend lines "+ [lreverse $ctl]"
     lappend lines "+ lclk bripipe"
     lappend lines ""
-    lappend lines "* supplies, references and clock through their source impedances"
-    lappend lines "vsupa  vdda_src 0 dc {vdd}"
-    lappend lines "vripple vdda_src vdda_rip [dict get $body ripple]"
-    lappend lines "rsupa  vdda_rip vdda 0.2"
-    lappend lines "vsupc  vddc_src 0 dc {vddc}"
-    lappend lines "rsupc  vddc_src vddc 0.2"
-    lappend lines "vcmsrc vcm_src 0 dc 0.55"
-    lappend lines "rvcm   vcm_src vcm 10"
-    lappend lines "vrefp  refp_src 0 dc {0.55 + vref / 2}"
-    lappend lines "rrefp  refp_src refp_l 10"
-    lappend lines "lrefp  refp_l refp 1n"
-    lappend lines "vrefn  refn_src 0 dc {0.55 - vref / 2}"
-    lappend lines "rrefn  refn_src refn_l 10"
-    lappend lines "lrefn  refn_l refn 1n"
-    lappend lines "ibias  vdda_src ibias dc 10u"
-    lappend lines "rbias  vdda_src ibias 10meg"
-    lappend lines "vclk   clk_src 0 pulse(0 {vddc} 4.75n 0.5n 0.5n 24.5n 50n)"
-    lappend lines "rclk   clk_src clk 50"
+    lappend lines {*}[sources [dict get $body ripple]]
     lappend lines "vinps  vinp_src 0 [dict get $body vinp]"
     lappend lines "rinp   vinp_src vinp 50"
     lappend lines "vinns  vinn_src 0 [dict get $body vinn]"
