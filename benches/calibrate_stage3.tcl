@@ -37,12 +37,13 @@ namespace eval stage3 {
 
 proc stage3::setup {argv} {
     variable root
-    set options [dict create corner tt reltol 5e-3 dir "" whole 0 read 0]
+    set options [dict create corner tt reltol 5e-3 extra "" dir "" whole 0 read 0]
     for {set i 0} {$i < [llength $argv]} {incr i} {
         switch -- [lindex $argv $i] {
             --corner { dict set options corner [lindex $argv [incr i]] }
             --reltol { dict set options reltol [lindex $argv [incr i]] }
             --dir    { dict set options dir [file normalize [lindex $argv [incr i]]] }
+            --extra  { dict set options extra [lindex $argv [incr i]] }
             --whole  { dict set options whole 1 }
             --read   { dict set options read 1 }
             default  { error "unknown option [lindex $argv $i]" }
@@ -54,6 +55,9 @@ proc stage3::setup {argv} {
     set corner [deck::corner [file join $root signoff bripipe.limits.toml] [dict get $options corner]]
     if {[dict get $options dir] eq ""} {
         set name [dict get $options corner]_[dict get $options reltol]
+        if {[dict get $options extra] ne ""} {
+            append name _[regsub -all {[^a-z0-9.]+} [string tolower [dict get $options extra]] _]
+        }
         if {[dict get $options whole]} {
             append name _whole
         }
@@ -142,6 +146,10 @@ proc stage3::control_pwl {levels delay vddc} {
 # decks
 # ------------------------------------------------------------------------------
 
+proc stage3::simulator {options} {
+    string trim "[converter::options [dict get $options reltol]] [dict get $options extra]"
+}
+
 proc stage3::write {path lines} {
     set channel [open $path w]
     puts $channel [join $lines "\n"]
@@ -156,7 +164,7 @@ proc stage3::clock_deck {options} {
     set lines [list "* calibrate_stage3: logic clock delay" \
         ".include [dict get $options header]" \
         ".include [file join $root spice clockgen.spice]" \
-        ".option [converter::options [dict get $options reltol]]" \
+        ".option [simulator $options]" \
         ".subckt clocks vddc vss clk lclk"]
     lappend lines {*}[deck::extract_cells [file join $root spice bripipe.spice] bripipe \
         {xclock xw0 xw1 xw2 xw3 xw4 xw5}]
@@ -194,7 +202,7 @@ proc stage3::deck {options delay periods} {
     foreach file {stage3 flash2 clockgen bias} {
         lappend lines ".include [file join $root spice $file.spice]"
     }
-    lappend lines ".option [converter::options [dict get $options reltol]]" ""
+    lappend lines ".option [simulator $options]" ""
     lappend lines {*}[backend] ""
 
     lappend lines "xadc vdda vddc 0 r2p r2n refp refn vcm ibias clk"
@@ -232,7 +240,7 @@ proc stage3::whole_deck {options} {
     set vectors [lmap node [nodes] {string cat "v($node)"}]
     set body [dict create \
         name      stage3_whole \
-        options   [converter::options [dict get $options reltol]] \
+        options   [simulator $options] \
         vinp      "dc 0.55" \
         vinn      "dc 0.55" \
         ripple    "dc 0" \
@@ -338,7 +346,7 @@ proc stage3::conversions {options data first} {
         }
         set quarter [expr {[dict get $options vref] / 4.0}]
         set entries {}
-        foreach input [lrange $inputs 0 2] {lo hi} $decisions {
+        foreach input [lrange $inputs 0 2] {lo hi} [lrange $decisions 0 5] {
             lappend entries [list $input -$quarter $stage_margin $lo] [list $input $quarter $stage_margin $hi]
         }
         set x [lindex $inputs 3]
@@ -374,7 +382,7 @@ proc stage3::main {argv} {
     set options [stage3::setup $argv]
     set dir [dict get $options dir]
     set what [expr {[dict get $options whole] ? "whole converter" : "stage 3 to flash"}]
-    puts "stage-3 calibration, $what, at [dict get $options corner], reltol=[dict get $options reltol], in $dir"
+    puts "stage-3 calibration, $what, at [dict get $options corner], [stage3::simulator $options], in $dir"
 
     # With --read the last run's data and logs in the folder are used again.
     set read [dict get $options read]
