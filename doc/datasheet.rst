@@ -303,7 +303,7 @@ reverse. The events of one period at the typical corner are listed below.
    * - p2 high (stage 1 amplifies)
      - 25.0 to 49.5 ns
    * - lat1 rises (odd comparators decide)
-     - about 0.3 ns after p2 rises
+     - about 0.6 ns after p2 rises (clockgen bench by hand, schematic)
    * - settling figure taken
      - 22 ns after p2 rises
 

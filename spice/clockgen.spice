@@ -31,7 +31,8 @@ xmpb mid b vdd vdd sg13_lv_pmos w={pwidth} l=0.13u ng=1    $ sized per instance
 * one phase: steering, early and late edges, drivers
 * ------------------------------------------------------------------------------
 * sel low and the other phase low start the phase. phase_b falls at the start
-* and rises at the end; late_b follows it through the lead delay line.
+* and rises at the end; late_b follows it through the lead delay line, and
+* latch_b follows late_b through the latch delay line.
 
 .subckt ck_phase sel other vdd vss ph phe lat phe_x
 xfb1  other fb_b   vdd vss ck_inv   nwidth=0.3u pwidth=0.3u nlength=0.4u plength=0.2u   $ non-overlap delay, long L
@@ -40,6 +41,13 @@ xsteer fb sel start vdd vss ck_nor2 nwidth=0.5u pwidth=2u                     $ 
 xab   start phase_b vdd vss ck_inv  nwidth=1u   pwidth=2u                     $ drives four gates
 xdl1  phase_b dl_b  vdd vss ck_inv  nwidth=0.3u pwidth=0.3u nlength=0.55u plength=0.28u $ 0.3 ns lead line, long L
 xdl2  dl_b  late_b  vdd vss ck_inv  nwidth=0.3u pwidth=0.3u nlength=0.55u plength=0.28u $ 0.3 ns lead line, long L
+
+* The latch clock waits one more delay line after late_b. Plates that go to
+* refn do so through NMOS gated by the phase, which turn on only near the top
+* of its edge at ss_cold; a latch clock 0.2 ns behind the phase resolved the
+* partly formed difference there, wrongly for inputs far from threshold.
+xll1  late_b ll_b   vdd vss ck_inv  nwidth=0.3u pwidth=0.3u nlength=0.8u plength=0.4u   $ latch delay line, long L
+xll2  ll_b  latch_b vdd vss ck_inv  nwidth=0.3u pwidth=0.3u nlength=0.8u plength=0.4u   $ latch delay line, long L
 
 * late phase
 xnl   late_b phase_b ph_n vdd vss ck_nand2 nwidth=1u pwidth=1u                $ drives the predriver only
@@ -52,7 +60,7 @@ xpe   phe_n phe_x  vdd vss ck_inv   nwidth=1u   pwidth=2u                     $ 
 xde   phe_x phe    vdd vss ck_inv   nwidth=4u   pwidth=8u                     $ 250 fF in about 0.2 ns
 
 * latch clock of the other stage group
-xnt   late_b phase_b lat_n vdd vss ck_nor2 nwidth=0.5u pwidth=1u              $ weak rise adds to the latch delay
+xnt   latch_b phase_b lat_n vdd vss ck_nor2 nwidth=0.5u pwidth=1u             $ weak rise adds to the latch delay
 xpt   lat_n lat_x  vdd vss ck_inv   nwidth=0.5u pwidth=1u                     $ fan-out 6, slows the latch edge
 xdt   lat_x lat    vdd vss ck_inv   nwidth=2.5u pwidth=5u                     $ 150 fF in about 0.2 ns
 .ends ck_phase

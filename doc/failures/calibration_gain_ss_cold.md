@@ -11,14 +11,73 @@ ss_cold were 8, 23, 39, ... 247. Mismatch sample 2 at tt came out 1.6 % high
 (7 to 250) after calibration, where its raw codes had no error.
 
 ## Cause
-Not found yet; no run has looked inside. The suspect is the calibration
-configurations A, B and C, whose residues of about +-Vref/2 lie at the edge
-of the back end's range. A residue a little outside it clips the back-end
-code, so the weight B - A or B - C reads short and every calibrated code
-shrinks towards mid-scale.
+The comparators latched before their refn plates had moved, and decided
+inputs far from their threshold the wrong way. Stage 3's weights were read
+from those decisions, and stages 2 and 1 are measured through stage 3's
+weights.
+
+`make stage3-cal` (benches/calibrate_stage3.tcl) prints the back-end code of
+each of stage 3's 16 calibration conversions and the weights that the logic
+forms from them. With `--whole` it runs the whole converter and its logic from
+cal_start to the flash decision of stage 3's last conversion (29 periods).
+Otherwise it runs the bias cell, clock generator, stages 3 to 6 and the flash
+alone, with the controls as the logic drives them. The table gives the
+weights in quarter LSB (64 is ideal) and the decisions of stages 4 to 6 and
+the flash that disagree with their own input by more than 40 mV (20 mV for
+the middle flash comparator). All runs are on the schematic, with the
+trapezoidal rule and xmu=0.4 of the whole-converter benches.
+
+| Run | Corner | reltol | W_hi3 | W_lo3 | O3 | Against input | CPU min |
+|---|---|---|---|---|---|---|---|
+| whole converter | ss_cold | 5e-3 | 61 | 60 | 2 | 9 | 10.7 |
+| whole converter | ss_cold | 1e-3 | 60 | 61 | 2 | 9 | 19.2 |
+| stages 3 to 6 and flash | ss_cold | 1e-3 | 64 | 64 | 0 | 0 | 5.9 |
+| stages 3 to 6 and flash | tt | 1e-3 | 64 | 64 | 0 | 0 | 6.4 |
+
+In both whole-converter runs stage 4 decided 0 on all four B residues of
++250 mV, whose threshold is +125 mV, so the flash saw +490 mV and the dither
+was lost, and the flash decided against inputs 60 to 160 mV from its
+thresholds in four of the Z, A and C conversions. B then read 23 LSB where
+23.5 was due, which makes W_hi3 = 61 and W_lo3 = 60, close to 15/16. The
+tighter reltol changed none of the decisions.
+
+The refp plates of a comparator reach refp through PMOS that turn on when
+the sampling phase falls, but the refn plates reach refn through NMOS gated
+by the amplify phase, which at 1.08 V and -20 C pass 0.3 V only once the
+phase is above about 0.85 V. In the whole converter at ss_cold the phases
+rise slower than in the clockgen bench, and lat2 crossed half the supply
+0.21 ns after p1 did, while the refn plates of stage 4's high comparator had
+not yet left their sampled level. The latch then resolved the difference
+that the refp plate alone had made, which favours the wrong side for every
+input well away from the threshold. Near the threshold that early imbalance
+is small, so the latch waits for the plates, which is why the comparator
+bench, which searches the threshold, passed. The stage-3 bench without
+stages 1 and 2 has lighter phase lines, and its plates moved just in time.
+
+The flash dither is not the cause. The dither lines return to vcm only to
+within 20 to 30 mV in the sampling phase at ss_cold, which puts the four
+thresholds at +37, +91, -101 and -21 mV instead of +-31 and +-94 mV (whole
+converter, ss_cold), and the flash bench gives dither steps within 6.2 mV of
+their positions at every corner, with the block benches' options and with
+those of the whole-converter benches at ss_cold.
 
 ## Fix
-None yet. The item stands in signoff/pending as calibration_gain, to be taken
-with the corner work: print the coefficients from the logic in the calibrate
-bench, confirm or clear the clipping, and move the injected level or the
-configurations inside the back end's range if it is the cause.
+The latch clocks wait for a second delay line (two inverters at L = 0.8 um
+and 0.4 um) behind the lead line in each phase of the clock generator. In the
+clockgen bench lat rises 0.60 ns after its phase at tt (0.26 ns before),
+0.75 ns at ss_cold, 0.92 ns at ss_hot and 0.42 ns at ff_cold, so the refn
+plates have settled when the latch fires. The flash bench now raises lat1
+0.6 ns after p2 as well.
+
+With the fix the whole converter at ss_cold, reltol=5e-3, gave 64, 64 and 0
+with no decision against its input (13.5 CPU minutes). The stage-3 bench
+with the fix is summarised below.
+
+| Corner | reltol | W_hi3 | W_lo3 | O3 | Against input | CPU min |
+|---|---|---|---|---|---|---|
+| ss_cold | 1e-3 | 64 | 64 | 0 | 0 | 5.9 |
+
+The stage-3 bench at reltol=5e-3 does not give usable figures, with or
+without the fix (stage3_bench_reltol.md). The calibrate bench has not been
+run with the fix, so the calibrated codes at ss_cold and mismatch sample 2
+at tt stay open in signoff/pending until a CI run shows them.
