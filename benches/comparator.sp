@@ -39,12 +39,13 @@ xwrst vrst vss cparasitic c=5f
 * phases, odd-stage timing
 * ------------------------------------------------------------------------------
 * One period starts in the sampling phase, so the operating point is the
-* sampling state and each search step needs a single decision.
+* sampling state and each search step needs a single decision. lat1 rises
+* 0.6 ns after p2, as the clock generator gives it at tt.
 
 vp1   p1_src   0 pulse({vddc} 0 24.4n  0.15n 0.15n 25.35n 50n)
 vp1e  p1e_src  0 pulse({vddc} 0 24.1n  0.15n 0.15n 25.65n 50n)
 vp2   p2_src   0 pulse(0 {vddc} 24.95n 0.15n 0.15n 24.35n 50n)
-vlat1 lat1_src 0 pulse(0 {vddc} 25.25n 0.15n 0.15n 24.05n 50n)
+vlat1 lat1_src 0 pulse(0 {vddc} 25.55n 0.15n 0.15n 23.75n 50n)
 rp1   p1_src   p1   50
 rp1e  p1e_src  p1e  50
 rp2   p2_src   p2   50

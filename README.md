@@ -87,6 +87,11 @@ and prints `signoff/pending`.
 
     make test
 
+Longer runs that CI leaves out are make targets of their own. For example,
+`make stage3-cal CORNER=ss_cold RELTOL=1e-3` prints stage 3's calibration
+codes and weights as read through stages 4 to 6 and the flash, and
+`WHOLE=1` reads them through the whole converter and its logic instead.
+
 ## Layout of the repository
 
 | Folder | Contents |

@@ -35,11 +35,11 @@ trapezoidal rule and xmu=0.4 of the whole-converter benches.
 | stages 3 to 6 and flash | tt | 1e-3 | 64 | 64 | 0 | 0 | 6.4 |
 
 In both whole-converter runs stage 4 decided 0 on all four B residues of
-+250 mV, whose threshold is +125 mV, so the flash saw +490 mV and the dither
-was lost, and the flash decided against inputs 60 to 160 mV from its
-thresholds in four of the Z, A and C conversions. B then read 23 LSB where
-23.5 was due, which makes W_hi3 = 61 and W_lo3 = 60, close to 15/16. The
-tighter reltol changed none of the decisions.
++250 mV, whose threshold is +125 mV, so the flash saw +490 mV and B read 23 LSB
+four times where 23.5 was due on average. The flash also decided against its
+input, 26 to 156 mV from its threshold, in five of the Z, A and C
+conversions, which raised A and C. The result, W_hi3 = 61 and W_lo3 = 60, is
+close to 15/16, and the tighter reltol changed none of the decisions.
 
 The refp plates of a comparator reach refp through PMOS that turn on when
 the sampling phase falls, but the refn plates reach refn through NMOS gated
@@ -65,17 +65,32 @@ those of the whole-converter benches at ss_cold.
 The latch clocks wait for a second delay line (two inverters at L = 0.8 um
 and 0.4 um) behind the lead line in each phase of the clock generator. In the
 clockgen bench lat rises 0.60 ns after its phase at tt (0.26 ns before),
-0.75 ns at ss_cold, 0.92 ns at ss_hot and 0.42 ns at ff_cold, so the refn
-plates have settled when the latch fires. The flash bench now raises lat1
-0.6 ns after p2 as well.
+0.75 ns at ss_cold, 0.92 ns at ss_hot and 0.42 ns at ff_cold (hand runs of
+the clockgen bench), so the refn plates have settled when the latch fires.
 
-With the fix the whole converter at ss_cold, reltol=5e-3, gave 64, 64 and 0
-with no decision against its input (13.5 CPU minutes). The stage-3 bench
-with the fix is summarised below.
+The stage-3 runs with the fix are listed below, on the schematic.
 
-| Corner | reltol | W_hi3 | W_lo3 | O3 | Against input | CPU min |
-|---|---|---|---|---|---|---|
-| ss_cold | 1e-3 | 64 | 64 | 0 | 0 | 5.9 |
+| Run | Corner | reltol | W_hi3 | W_lo3 | O3 | Against input | CPU min |
+|---|---|---|---|---|---|---|---|
+| whole converter | ss_cold | 5e-3 | 64 | 64 | 0 | 0 | 13.5 |
+| whole converter | tt | 5e-3 | 64 | 64 | 0 | 0 | 11.4 |
+| stages 3 to 6 and flash | tt | 1e-3 | 64 | 64 | 0 | 0 | 5.6 |
+| stages 3 to 6 and flash | ss_cold | 1e-3 | 64 | 64 | 0 | 0 | 5.9 |
+| stages 3 to 6 and flash | ss_hot | 1e-3 | 64 | 64 | 0 | 0 | 5.8 |
+| stages 3 to 6 and flash | ff_cold | 1e-3 | stopped at 705 ns, timestep too small at the clock receiver | | | | |
+
+The blocks that the latch timing touches were run again with the fix. The
+stage-1 settling error is 0.0683 % at ss_hot
+(`signoff sim` of mdac1_settle, 0.067 % in the CI run). The comparator bench
+and the flash bench drive the phases from ideal sources, which is why neither
+showed the fault, and both now raise lat1 0.6 ns after p2 as the clock
+generator does at tt. Without mismatch the comparator thresholds stay within
+6.5 mV at every corner, and its time from pa to decision is 1.00 ns at tt
+and 1.38 ns at ss_cold (0.66 and 1.08 ns with lat1 0.3 ns after p2). With
+30 mismatch samples at ss_hot, the worst corner of the CI run, the three-sigma
+limits of the thresholds are -18.3 to +23.3 mV (high) and -36.3 to +34.0 mV
+(low), against -35.3 to +35.0 mV for the low threshold in the CI run. The
+flash dither steps are within 2.5 mV of their positions at every corner.
 
 The stage-3 bench at reltol=5e-3 does not give usable figures, with or
 without the fix (stage3_bench_reltol.md). The calibrate bench has not been
