@@ -8,9 +8,11 @@ source [file join $converter_root scripts deck.tcl]
 
 namespace eval stage3 {
     variable root $::converter_root
+    variable configs {Z A B C}
+
+    # first conversion of the short deck, cal_start of the whole converter
     variable startup 6
     variable cal_start 8
-    variable configs {Z A B C}
 
     # cal_en, inj_pos, inj_neg, force_en, force_hi, force_lo, as in the logic
     variable control {
@@ -85,6 +87,7 @@ proc stage3::backend {} {
     for {set i 12} {$i <= 20} {incr i} {
         lappend names xin$i xbuf$i
     }
+    # every wire load but those of the input, stages 1 and 2 and their decisions
     foreach i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 19 20 21 22 23 24 25 26 27 28 33 34 35 36 37 38 39 40 41 42 43} {
         lappend names xw$i
     }

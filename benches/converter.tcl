@@ -157,7 +157,8 @@ proc converter::options {{reltol 5e-3}} {
 # Supplies, reference and vcm start at their values, so that no step couples
 # through the decoupling capacitors; the bias lines start at their typical
 # levels (PMOS lines from vdda), the common-mode controls and residues near
-# their settled levels, and every other node at zero.
+# their settled levels, the clock generator in its state with clk low, and
+# every other node at zero.
 proc converter::initial {options {stages {1 2 3 4 5 6}}} {
     set vdd  [dict get $options vdd]
     set vddc [dict get $options vddc]
@@ -172,6 +173,22 @@ proc converter::initial {options {stages {1 2 3 4 5 6}}} {
     foreach stage $stages {
         lappend lines ".ic v(xadc.xs$stage.xmdac.ctrl)=0.34 v(xadc.r${stage}p)=0.55 v(xadc.r${stage}n)=0.55"
     }
+
+    # The clock generator starts in the state it holds with clk low, p2 and
+    # lat1 high. From zero its long delay lines settled last, and with the
+    # latch delay line added the whole converter stopped 2.4 ns into a run at
+    # ss_hot (doc/failures/converter_clock_start.md).
+    foreach {node p2_level} {
+        fb_b 1 fb 0 start 1 phase_b 0 dl_b 1 late_b 0 ll_b 1 latch_b 0
+        ph_n 1 ph_x 0 phe_n 1 lat_n 1 lat_x 0
+    } {
+        set p1_level [expr {1 - $p2_level}]
+        lappend lines [format ".ic v(xadc.xclock.xph2.%s)=%g v(xadc.xclock.xph1.%s)=%g" \
+            $node [expr {$p2_level * $vddc}] $node [expr {$p1_level * $vddc}]]
+    }
+    lappend lines [format ".ic v(xadc.xclock.clk_b)=%g v(xadc.xclock.ck)=0 v(xadc.xclock.ck_b)=%g" $vddc $vddc]
+    lappend lines [format ".ic v(xadc.p2)=%g v(xadc.p2e)=%g v(xadc.lat1)=%g v(xadc.xclock.p2e_x)=0" $vddc $vddc $vddc]
+    lappend lines [format ".ic v(xadc.p1)=0 v(xadc.p1e)=0 v(xadc.lat2)=0 v(xadc.xclock.p1e_x)=%g" $vddc]
     return $lines
 }
 

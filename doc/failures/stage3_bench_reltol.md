@@ -17,7 +17,8 @@ calibration_gain_ss_cold.md and without it.
 | ff_cold | with the fix | W_hi3 63, W_lo3 65, O3 -4, 18 decisions against their input | 3.7 |
 
 At reltol=1e-3 the same bench gave 64, 64 and 0 with no decision against its
-input at every corner it was run at, before and after the fix.
+input at tt and ss_cold before the fix, and at tt, ss_cold and ss_hot with
+it. At ff_cold it stopped at 705 ns with the same fault at clk_b.
 
 ## Cause
 A StrongARM latch regenerates in some tens of picoseconds, but at
