@@ -21,11 +21,13 @@ each of stage 3's 16 calibration conversions and the weights that the logic
 forms from them. With `--whole` it runs the whole converter and its logic from
 cal_start to the flash decision of stage 3's last conversion (29 periods).
 Otherwise it runs the bias cell, clock generator, stages 3 to 6 and the flash
-alone, with the controls as the logic drives them. The table gives the
-weights in quarter LSB (64 is ideal) and the decisions of stages 4 to 6 and
-the flash that disagree with their own input by more than 40 mV (20 mV for
-the middle flash comparator). All runs are on the schematic, with the
-trapezoidal rule and xmu=0.4 of the whole-converter benches.
+alone, with the controls as the logic drives them. The table gives, for runs
+without the fix, the weights in quarter LSB (64 is ideal) and the count of
+decisions of stages 4 to 6 and the flash that disagree with their own input
+by more than 40 mV (20 mV for the middle flash comparator). All runs are on
+the schematic, with the trapezoidal rule and xmu=0.4 of the whole-converter
+benches. The same bench at reltol=5e-3 without stages 1 and 2 gave no usable
+figures (stage3_bench_reltol.md).
 
 | Run | Corner | reltol | W_hi3 | W_lo3 | O3 | Against input | CPU min |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +41,8 @@ In both whole-converter runs stage 4 decided 0 on all four B residues of
 four times where 23.5 was due on average. The flash also decided against its
 input, 26 to 156 mV from its threshold, in five of the Z, A and C
 conversions, which raised A and C. The result, W_hi3 = 61 and W_lo3 = 60, is
-close to 15/16, and the tighter reltol changed none of the decisions.
+close to 15/16. The tighter reltol left the stage-4 errors as they were and
+changed only which flash decisions went wrong.
 
 The refp plates of a comparator reach refp through PMOS that turn on when
 the sampling phase falls, but the refn plates reach refn through NMOS gated
@@ -57,27 +60,38 @@ stages 1 and 2 has lighter phase lines, and its plates moved just in time.
 The flash dither is not the cause. The dither lines return to vcm only to
 within 20 to 30 mV in the sampling phase at ss_cold, which puts the four
 thresholds at +37, +91, -101 and -21 mV instead of +-31 and +-94 mV (whole
-converter, ss_cold), and the flash bench gives dither steps within 6.2 mV of
-their positions at every corner, with the block benches' options and with
-those of the whole-converter benches at ss_cold.
+converter, ss_cold). The flash bench, run by hand with lat1 0.3 ns after p2,
+gives dither steps within 6.2 mV of their positions at every corner, with the
+block benches' options and with those of the whole-converter benches at
+ss_cold.
 
 ## Fix
 The latch clocks wait for a second delay line (two inverters at L = 0.8 um
 and 0.4 um) behind the lead line in each phase of the clock generator. In the
-clockgen bench lat rises 0.60 ns after its phase at tt (0.26 ns before),
-0.75 ns at ss_cold, 0.92 ns at ss_hot and 0.42 ns at ff_cold (hand runs of
-the clockgen bench), so the refn plates have settled when the latch fires.
+clockgen bench, run by hand, lat rises 0.60 ns after its phase at tt
+(0.26 ns before), 0.75 ns at ss_cold (0.35 ns before), 0.92 ns at ss_hot and
+0.42 ns at ff_cold, so the refn plates have settled when the latch fires.
 
-The stage-3 runs with the fix are listed below, on the schematic.
+The stage-3 runs with the fix are listed below, on the schematic. Runs with
+the start state "clk low" also start the clock generator as
+converter_clock_start.md describes, the others start it from zero.
 
-| Run | Corner | reltol | W_hi3 | W_lo3 | O3 | Against input | CPU min |
-|---|---|---|---|---|---|---|---|
-| whole converter | ss_cold | 5e-3 | 64 | 64 | 0 | 0 | 13.5 |
-| whole converter | tt | 5e-3 | 64 | 64 | 0 | 0 | 11.4 |
-| stages 3 to 6 and flash | tt | 1e-3 | 64 | 64 | 0 | 0 | 5.6 |
-| stages 3 to 6 and flash | ss_cold | 1e-3 | 64 | 64 | 0 | 0 | 5.9 |
-| stages 3 to 6 and flash | ss_hot | 1e-3 | 64 | 64 | 0 | 0 | 5.8 |
-| stages 3 to 6 and flash | ff_cold | 1e-3 | stopped at 705 ns, timestep too small at the clock receiver | | | | |
+| Run | Corner | reltol | Start | W_hi3 | W_lo3 | O3 | Against input | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| whole converter | ss_cold | 5e-3 | clk low | 64 | 64 | 0 | 0 | 11.1 |
+| whole converter | ss_cold | 5e-3 | zero | 64 | 64 | 0 | 0 | 13.5 |
+| whole converter | ss_cold | 1e-3 | zero | 64 | 64 | 0 | 0 | 21.6 |
+| whole converter | tt | 5e-3 | zero | 64 | 64 | 0 | 0 | 11.4 |
+| whole converter | ss_hot | 5e-3 | clk low | 64 | 64 | 0 | 0 | 10.4 |
+| whole converter | ff_cold | 5e-3 | zero | 64 | 64 | 0 | 0 | 12.4 |
+| stages 3 to 6 and flash | tt | 1e-3 | clk low | 64 | 64 | 0 | 0 | 6.3 |
+| stages 3 to 6 and flash | ss_cold | 1e-3 | clk low | 64 | 64 | 0 | 0 | 5.7 |
+| stages 3 to 6 and flash | ss_hot | 1e-3 | clk low | 64 | 64 | 0 | 0 | 5.9 |
+
+The stage-3 bench without stages 1 and 2 stopped at ff_cold at reltol=1e-3
+(255 ns, timestep too small at the clock receiver) and gives no usable
+figures at reltol=5e-3 (stage3_bench_reltol.md). `make timing` at tt ran
+through with the fix in 4.7 CPU minutes, 9.3 per simulated microsecond.
 
 The blocks that the latch timing touches were run again with the fix. The
 stage-1 settling error is 0.0683 % at ss_hot
@@ -92,7 +106,6 @@ limits of the thresholds are -18.3 to +23.3 mV (high) and -36.3 to +34.0 mV
 (low), against -35.3 to +35.0 mV for the low threshold in the CI run. The
 flash dither steps are within 2.5 mV of their positions at every corner.
 
-The stage-3 bench at reltol=5e-3 does not give usable figures, with or
-without the fix (stage3_bench_reltol.md). The calibrate bench has not been
-run with the fix, so the calibrated codes at ss_cold and mismatch sample 2
-at tt stay open in signoff/pending until a CI run shows them.
+The calibrate bench has not been run with the fix, so the calibrated codes
+at ss_cold and mismatch sample 2 at tt stay open in signoff/pending until a
+CI run shows them.

@@ -18,7 +18,9 @@ calibration_gain_ss_cold.md and without it.
 
 At reltol=1e-3 the same bench gave 64, 64 and 0 with no decision against its
 input at tt and ss_cold before the fix, and at tt, ss_cold and ss_hot with
-it. At ff_cold it stopped at 705 ns with the same fault at clk_b.
+it. At ff_cold it stopped with the same fault at clk_b, at 705 ns with the
+clock generator started from zero and at 255 ns with it started in its
+clk-low state.
 
 ## Cause
 A StrongARM latch regenerates in some tens of picoseconds, but at
