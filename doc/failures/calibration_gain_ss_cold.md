@@ -60,10 +60,17 @@ stages 1 and 2 has lighter phase lines, and its plates moved just in time.
 The flash dither is not the cause. The dither lines return to vcm only to
 within 20 to 30 mV in the sampling phase at ss_cold, which puts the four
 thresholds at +37, +91, -101 and -21 mV instead of +-31 and +-94 mV (whole
-converter, ss_cold). The flash bench, run by hand with lat1 0.3 ns after p2,
-gives dither steps within 6.2 mV of their positions at every corner, with the
-block benches' options and with those of the whole-converter benches at
-ss_cold.
+converter, ss_cold). The flash bench (`make flash2`), run by hand with lat1
+0.3 ns after p2, gives the mean shifts of the three thresholds below, all within
+6.2 mV of their positions.
+
+| Corner | Options | -93.75 mV | -31.25 mV | +31.25 mV | +93.75 mV |
+|---|---|---|---|---|---|
+| tt | block benches | -93.9 | -31.8 | +29.8 | +91.9 |
+| ss_hot | block benches | -92.9 | -31.4 | +31.4 | +92.9 |
+| ss_cold | block benches | -91.6 | -32.8 | +29.4 | +89.6 |
+| ff_cold | block benches | -93.6 | -31.8 | +29.1 | +90.9 |
+| ss_cold | whole-converter benches | -92.6 | -35.4 | +28.8 | +87.6 |
 
 ## Fix
 The latch clocks wait for a second delay line (two inverters at L = 0.8 um

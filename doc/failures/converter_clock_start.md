@@ -21,4 +21,7 @@ converter::initial starts the clock generator in the state it holds with clk
 low: p2, p2e and lat1 high, p1, p1e and lat2 low, and every inverter of both
 phase generators at the level that follows. The 29-period deck of the
 stage-3 bench with `--whole` then passed its first 55 ns at tt, ss_hot,
-ss_cold and ff_cold (runs cut after 50 s, schematic).
+ss_cold and ff_cold, and again at ss_hot and ff_cold with the static bench's
+first input (runs by hand, cut after 50 s, schematic). Its whole run at
+ss_hot then gave exact stage-3 weights. The static and calibrate benches
+have not been run with this start.
