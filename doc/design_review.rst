@@ -135,3 +135,94 @@ held for the plan.
        force1, and given to bripipe_correct as well; the logic bench checks
        all three values.
      - not built yet (scan chain and force1), listed in signoff/pending
+
+3. Third review
+===============
+
+The landing with every block on transistors was read again: netlists,
+benches and logic, with short runs at tt. The cases below were found, and
+each was closed or stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The comparator bench fed the latch-side reset level from an ideal
+       0.75 V source through 1 kohm and the phases from pulse sources. In the
+       converter the reset level comes from two stacked NMOS diodes in the
+       bias cell, which move with process, temperature and supply, and the
+       phases from the clock generator.
+     - moderate
+     - The bench takes the bias cell with its 10 uA reference and the clock
+       generator from a 50 ohm clock source, and loads the reset node with the
+       reset switches and latch-side capacitance of the converter's other 13
+       comparators.
+     - threshold_high and threshold_low, 30 mismatch samples at each of the
+       four corners
+   * - T2
+     - mdac1_loop broke the loops with the residue at zero. At full residue
+       (outputs near 0.80 V at 1.08 V) the PMOS cascode loads are close to
+       triode and the poles move.
+     - moderate
+     - The bench settles a second amplify phase at D = +1 with a residue of
+       about 0.55 V and reports the smaller margin of the two.
+     - phase_margin, phase_margin_stretch and cm_phase_margin
+   * - T3
+     - No bench showed the two gain-boost loops of each OTA stable. Broken at
+       the cascode gate, they had 59.7 to 63.9 degrees, with the booster's
+       mirror pole near 100 MHz at the crossover.
+     - serious
+     - The booster mirrors are shortened to L = 1 um at the same W/L, and
+       every booster loop is broken at its cascode gate in the loop benches.
+       A 500 ns amplify phase shows that no slow doublet remains.
+     - booster_phase_margin and the booster rows of stages 2 to 6;
+       settling_tail
+   * - T4
+     - The differential and common-mode loops of the OTAs of stages 2 to 6
+       were shown stable by no run.
+     - moderate
+     - stage2_loop, stage3_loop and stage6_loop break the loops of stage 2,
+       stage 3 (whose amplifier stages 4 and 5 share) and stage 6 with the
+       flash as its load, at zero and full residue.
+     - the stage2, stage3 and stage6 rows of signoff/bripipe.toml
+   * - T5
+     - The supply-ripple row is met with the coefficients at their reset
+       values, while the specification asks for coefficients loaded.
+     - moderate
+     - None yet. The coefficients are loaded through the scan chain, which is
+       not built, so the case stands in signoff/pending as
+       ripple_coefficients.
+     - supply_ripple, with reset coefficients
+   * - T7
+     - The CI run took 104.7 of its 120 minutes, with no room for the model,
+       the chain and the flow. Seven static runs and seven calibrate runs
+       filled the eight cores in two waves.
+     - serious
+     - Calibration uses configurations A, B and C (the offset is the mean of
+       B and C) without an idle slot, and cal_busy covers the calibration
+       samples only. The calibrate bench runs 66 periods in place of 90 and
+       the static bench 45 in place of 46. Stages 4 to 6 drop their
+       calibration switching, 156 of the 1,639 transistors. signoff runs with
+       16 workers, so the whole-converter runs start together.
+     - the elapsed time printed by .ci/run; cpu_minutes_per_us of static and
+       calibrate in the README
+   * - T8
+     - With exact coefficients the 16 code centres can still be up to about
+       1.5 LSB off after an endpoint fit. The back end resolves 1 LSB, the
+       fractional weights shift each segment's code grid, and the final
+       rounding adds up to half an LSB. The calibrated rows of 1 LSB at tt
+       and in the mismatch samples have little margin for this reason, not
+       because of the calibration's own error.
+     - moderate
+     - None within six 1.5-bit stages and a 2-bit flash, which the
+       specification fixes. The calibration's own error is held below a
+       quarter LSB instead, shown by the logic's known-answer test.
+     - make test-logic (own error 0.23 and 0.15 LSB, code centres 1.07 and
+       1.27 LSB in its two error sets); calibrated_codes_typical and
+       calibrated_codes_mismatch
