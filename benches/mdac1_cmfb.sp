@@ -243,11 +243,16 @@ xnext vdda vddc 0 outp outn out2p out2n refp refn vcm vcmi vbp vbpc vbnc vbn
 xc2p  out2p 0 cap_cmim w=10u l=10u
 xc2n  out2n 0 cap_cmim w=10u l=10u
 
-* stage-2 comparator inputs: sample on p2, return to vcm on p1
-xtsp  outp cmpp p2 p2b vdda 0 mdac1_tgs
-xtsn  outn cmpn p2 p2b vdda 0 mdac1_tgs
-xtrp  vcm  cmpp p1 p1b vdda 0 mdac1_tgs
-xtrn  vcm  cmpn p1 p1b vdda 0 mdac1_tgs
+* stage-2 comparator inputs: sample on p2, return to vcm on p1, through copies
+* of mdac1_tgs, which the drawn mdac1's flat extracted netlist does not define
+.subckt cmp_tgs a b en enb vdda vss
+xn     a en b vss sg13_lv_nmos w=6u l=0.26u ng=1
+xp     a enb b vdda sg13_lv_pmos w=12u l=0.26u ng=2
+.ends cmp_tgs
+xtsp  outp cmpp p2 p2b vdda 0 cmp_tgs
+xtsn  outn cmpn p2 p2b vdda 0 cmp_tgs
+xtrp  vcm  cmpp p1 p1b vdda 0 cmp_tgs
+xtrn  vcm  cmpn p1 p1b vdda 0 cmp_tgs
 xk1p  cmpp vcm cap_cmim w=4u l=4u                        $ 74 fF a side, two comparators of 35 fF
 xk2p  cmpp vcm cap_cmim w=4u l=4u
 xk3p  cmpp vcm cap_cmim w=4u l=4u

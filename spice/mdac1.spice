@@ -167,17 +167,4 @@ xsout  outp outn pst psb vdda vss mdac1_tgl
 xota   vdda vss sumn sump outp outn ctrl vbp vbpc vbnc vbn ota1
 xcmfb  vdda vss outp outn ctrl vcm vbn pst psb pat pab tstb tst cmfb
 
-* estimated wire loads
-xwsp   sump vss cparasitic c=5f                                $ array to OTA gate
-xwsn   sumn vss cparasitic c=5f                                $ as xwsp
-xwfp   botfp vss cparasitic c=3f                               $ bottom-plate buses
-xwap   botap vss cparasitic c=3f                               $ as xwfp
-xwbp   botbp vss cparasitic c=3f                               $ as xwfp
-xwfn   botfn vss cparasitic c=3f                               $ as xwfp
-xwan   botan vss cparasitic c=3f                               $ as xwfp
-xwbn   botbn vss cparasitic c=3f                               $ as xwfp
-xwop   outp vss cparasitic c=5f                                $ OTA to feedback switch
-xwon   outn vss cparasitic c=5f                                $ as xwop
-xwct   ctrl vss cparasitic c=2f                                $ CMFB to sink gates
-
 .ends mdac1
