@@ -56,9 +56,26 @@ set PITCH    0.5
 set GAP      0.3
 set SUPPLIES {vss vdda vddc}
 
+# Nets that hold a charge or set one (the summing nodes, the CMFB's control
+# and capacitor plates, the levels it refreshes from, the outputs) keep an
+# empty track on each side, because a control line beside them moved the
+# output common mode by tens of mV.
+set QUIET {sump sumn ctrl ctrl.l ctrl.r sensep sensen refrp refrn outrp outrn
+           vbn vbn.l vbn.r vcm vcmi outp outn}
+
+# Each side's CMFB reaches ctrl and vbn under its own names, which join the
+# OTA's ctrl and vbn in the OTA's channels, so that ctrl never runs the
+# width of the switch rows beside their control lines.
+array set ALIAS {ctrl.l ctrl  ctrl.r ctrl  vbn.l vbn  vbn.r vbn}
+proc canon {net} {
+    global ALIAS
+    return [expr {[info exists ALIAS($net)] ? $ALIAS($net) : $net}]
+}
+
 # differential pairs, wired as mirror images about the array's middle
 set PAIRS {sump sumn outp outn inp inn botfp botfn botap botan botbp botbn
-           foldp foldn gatep gaten loadp loadn boostp boostn mirp mirn}
+           foldp foldn gatep gaten loadp loadn boostp boostn mirp mirn
+           ctrl.l ctrl.r vbn.l vbn.r}
 proc partner {net} {
     global PAIRS
     set i [lsearch $PAIRS $net]
@@ -303,11 +320,13 @@ proc netwidth {net} {
     return [expr {$net in $SUPPLIES ? 0.74 : 0.26}]
 }
 
-proc link_free {x w lo hi} {
-    global LINKS
+# quiet nets keep a wire's room clear on Metal5 too
+proc link_free {x w lo hi {mine ""}} {
+    global LINKS QUIET
     foreach l $LINKS {
         lassign $l net x2 lo2 hi2
-        if {abs($x - $x2) < ($w + [netwidth $net]) / 2.0 + 0.3 && $lo <= $hi2 && $lo2 <= $hi} { return 0 }
+        set room [expr {$net in $QUIET || $mine in $QUIET ? 0.55 : 0.3}]
+        if {abs($x - $x2) < ($w + [netwidth $net]) / 2.0 + $room && $lo <= $hi2 && $lo2 <= $hi} { return 0 }
     }
     return 1
 }
@@ -323,6 +342,11 @@ proc make_links {} {
     }
     set groups {}
     dict for {net rows} $chans {
+        if {[canon $net] ne $net} {
+            set own [lmap r [dict get $chans [canon $net]] {expr {$COL($r) eq "ota" ? $r : [continue]}}]
+            lappend groups [list $net ota [concat $rows $own]]
+            continue
+        }
         set sw [lmap r $rows {expr {$COL($r) eq "sw" ? $r : [continue]}}]
         set cols [lsort -unique [lmap r $rows {expr {$COL($r) eq "sw" ? [continue] : $COL($r)}}]]
         # a net in two columns but in no switch row meets on the last switch row's channel
@@ -351,13 +375,13 @@ proc make_links {} {
         if {$best ne ""} {
             set rows [lindex $best 2]
             set hi [tcl::mathfunc::max {*}[lmap r $rows {set LEVEL($r)}]]
-            if {[link_free $x [netwidth $net] $plevel $hi]} { lappend taken $best } else { set rows "" }
+            if {[link_free $x [netwidth $net] $plevel $hi $net]} { lappend taken $best } else { set rows "" }
         }
         if {$rows eq ""} {
             set own [lsort -integer -index 1 [lmap r [dict get $chans $net] {list $r $LEVEL($r)}]]
             set rows [list [lindex $own 0 0]]
             set hi [lindex $own 0 1]
-            if {![link_free $x [netwidth $net] $plevel $hi]} { error "the wire from $net's pin at $x is blocked" }
+            if {![link_free $x [netwidth $net] $plevel $hi $net]} { error "the wire from $net's pin at $x is blocked" }
         }
         lappend LINKS [list $net $x $plevel $hi $rows $y]
     }
@@ -376,7 +400,9 @@ proc make_links {} {
         set levels [lmap r $rows {set LEVEL($r)}]
         set lo [tcl::mathfunc::min {*}$levels]
         set hi [tcl::mathfunc::max {*}$levels]
-        set low [lindex [lsort -integer -index 1 [lmap r $rows {list $r $LEVEL($r)}]] end 0]
+        # near the stubs of the lowest channel, or an alias's own (highest) one
+        set order [lsort -integer -index 1 [lmap r $rows {list $r $LEVEL($r)}]]
+        set low [lindex $order [expr {[canon $net] eq $net ? "end" : 0}] 0]
         set cands [lsort -real [lmap st $STUBS($low) {expr {[lindex $st 0] eq $net ? [lindex $st 1] : [continue]}}]]
         # partner at the mirror place
         set mate [partner $net]
@@ -391,10 +417,10 @@ proc make_links {} {
         foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 10 -10 12 -12 15 -15 20 -20 25 -25 30 -30 40 -40 50 -50 60 -60 80 -80} {
             foreach x0 $cands {
                 set x [r5 [expr {$x0 + 0.5 * $step}]]
-                if {$x < $xl || $x > $xr || ![link_free $x $w $lo $hi]} continue
+                if {$x < $xl || $x > $xr || ![link_free $x $w $lo $hi $net]} continue
                 if {$mate ne ""} {
                     set xm [r5 [expr {2 * $::acx - $x}]]
-                    if {abs($xm - $x) < $w + 0.3 || $xm < $xl || $xm > $xr || ![link_free $xm $w $lo $hi]} continue
+                    if {abs($xm - $x) < $w + 0.3 || $xm < $xl || $xm > $xr || ![link_free $xm $w $lo $hi $mate]} continue
                 }
                 set found $x; break
             }
@@ -413,6 +439,7 @@ proc make_links {} {
 # Tracks are packed first fit from the left. A pair with mirror-image spans
 # shares a track, or takes two neighbouring ones, and a supply takes two.
 proc track_clear {used k a b} {
+    if {$k < 0} { return 1 }
     if {$k >= [llength $used]} { return 1 }
     foreach iv [lindex $used $k] {
         lassign $iv c d
@@ -421,14 +448,21 @@ proc track_clear {used k a b} {
     return 1
 }
 
+proc track_take {varname k span} {
+    upvar $varname used
+    if {$k < 0} return
+    while {[llength $used] <= $k} { lappend used {} }
+    lset used $k [concat [lindex $used $k] [list $span]]
+}
+
 proc pack {} {
-    global STUBS COL LINKS TRACK NTRK acx
+    global STUBS COL LINKS TRACK NTRK acx QUIET
     foreach r [array names COL] {
         set xs [dict create]
         foreach st $STUBS($r) { dict lappend xs [lindex $st 0] [lindex $st 1] }
         foreach l $LINKS {
             lassign $l net x lo hi rows
-            if {$r in $rows} { dict lappend xs $net $x }
+            if {$r in $rows} { dict lappend xs [landing $r $net] $x }
         }
         set span [dict create]
         dict for {net list} $xs {
@@ -457,33 +491,50 @@ proc pack {} {
             lappend seen $net
             lappend units [list $a [list $net] [expr {[netwidth $net] > 0.5 ? "wide" : "one"}]]
         }
+        # used: tracks' spans; guard: the empty tracks beside quiet nets, which
+        # other guards may share
         set used {}
+        set guard {}
         foreach u [lsort -real -index 0 $units] {
             lassign $u left nets mode
+            set n [expr {$mode eq "one" ? 1 : 2}]
+            set quiet [expr {[llength [lmap net $nets {expr {$net in $QUIET ? $net : [continue]}}]] > 0}]
+            set hull [list [tcl::mathfunc::min {*}[lmap net $nets {lindex [dict get $span $net] 0}]] \
+                           [tcl::mathfunc::max {*}[lmap net $nets {lindex [dict get $span $net] 1}]]]
             set k 0
             while 1 {
                 set ok 1
-                foreach net $nets i [expr {$mode eq "one" ? [lrepeat [llength $nets] 0] : {0 1}}] {
-                    if {$net eq ""} continue
-                    if {![track_clear $used [expr {$k + $i}] {*}[dict get $span $net]]} { set ok 0 }
-                    if {$mode eq "wide" && ![track_clear $used [expr {$k + 1}] {*}[dict get $span $net]]} { set ok 0 }
+                foreach net $nets i [expr {$mode eq "two" ? {0 1} : [lrepeat [llength $nets] 0]}] {
+                    for {set j 0} {$j < ($mode eq "wide" ? 2 : 1)} {incr j} {
+                        set t [expr {$k + $i + $j}]
+                        if {![track_clear $used $t {*}[dict get $span $net]] || ![track_clear $guard $t {*}[dict get $span $net]]} { set ok 0 }
+                    }
                 }
+                if {$quiet && !([track_clear $used [expr {$k - 1}] {*}$hull] && [track_clear $used [expr {$k + $n}] {*}$hull])} { set ok 0 }
                 if {$ok} break
                 incr k
             }
-            foreach net $nets i [expr {$mode eq "one" ? [lrepeat [llength $nets] 0] : {0 1}}] {
-                if {$net eq ""} continue
-                set rows [expr {$mode eq "wide" ? [list $k [expr {$k + 1}]] : [list [expr {$k + $i}]]}]
-                foreach t $rows {
-                    while {[llength $used] <= $t} { lappend used {} }
-                    lset used $t [concat [lindex $used $t] [list [dict get $span $net]]]
+            foreach net $nets i [expr {$mode eq "two" ? {0 1} : [lrepeat [llength $nets] 0]}] {
+                for {set j 0} {$j < ($mode eq "wide" ? 2 : 1)} {incr j} {
+                    track_take used [expr {$k + $i + $j}] [dict get $span $net]
                 }
                 set pos [expr {$mode eq "wide" ? $k + 0.5 : $k + $i}]
                 set TRACK($r,$net) [concat $pos [dict get $span $net]]
             }
+            if {$quiet} {
+                track_take guard [expr {$k - 1}] $hull
+                track_take guard [expr {$k + $n}] $hull
+            }
         }
-        set NTRK($r) [llength $used]
+        set NTRK($r) [expr {max([llength $used], [llength $guard])}]
     }
+}
+
+# the net whose track a wire of net lands on in row r
+proc landing {r net} {
+    global STUBS
+    foreach st $STUBS($r) { if {[lindex $st 0] eq $net} { return $net } }
+    return [canon $net]
 }
 
 proc stack {rows ytop} {
@@ -517,7 +568,7 @@ proc draw_wiring {} {
     }
     foreach l $LINKS {
         lassign $l net x lo hi rows pin
-        set ys [lmap r $rows {track_y $r $net}]
+        set ys [lmap r $rows {track_y $r [landing $r $net]}]
         foreach y $ys { cut v4 $x $y }
         if {$pin ne ""} { lappend ys $pin }
         set w [netwidth $net]
@@ -650,12 +701,12 @@ proc draw_array {ax0 ay0} {
 # further capacitor (an output load) takes one more line; its nets need a track
 # in the NMOS switch row's channel, as outp, outn and vss have.
 set CMFBCAPS(p) [list \
-    [list xcsp $CAP(sense)   ctrl  sensep] \
-    [list xcrp $CAP(refresh) refrp outrp] \
+    [list xcsp $CAP(sense)   ctrl.l sensep] \
+    [list xcrp $CAP(refresh) refrp  outrp] \
 ]
 set CMFBCAPS(n) [list \
-    [list xcsn $CAP(sense)   ctrl  sensen] \
-    [list xcrn $CAP(refresh) refrn outrn] \
+    [list xcsn $CAP(sense)   ctrl.r sensen] \
+    [list xcrn $CAP(refresh) refrn  outrn] \
 ]
 
 # bottom plate down on Metal5, top plate on TopMetal1 to a TopVia1 below
@@ -700,8 +751,8 @@ proc draw_cmfb_caps {side x dir y0} {
 # switch NMOS
 row swn n vss {
     tap
-    {xn2     cr.n  refrp  pat  vbn}
-    {xn6     cr.n  refrp  pst  ctrl}
+    {xn2     cr.n  refrp  pat  vbn.l}
+    {xn6     cr.n  refrp  pst  ctrl.l}
     {xn1     co.n  outrp  pat  vcm}
     {xn5     co.n  outrp  pst  outp}
     {xn9     cs.n  sensep tstb outp}
@@ -733,16 +784,16 @@ row swn n vss {
     {xn10    cs.n  sensen tstb outn m}
     {xn7     co.n  outrn  pst  outn m}
     {xn3     co.n  outrn  pat  vcm m}
-    {xn8     cr.n  refrn  pst  ctrl m}
-    {xn4     cr.n  refrn  pat  vbn m}
+    {xn8     cr.n  refrn  pst  ctrl.r m}
+    {xn4     cr.n  refrn  pat  vbn.r m}
     tap
 }
 
 # switch PMOS, in the same order
 row swp p vdda {
     tap
-    {xp2     cr.p  refrp  pab  vbn}
-    {xp6     cr.p  refrp  psb  ctrl}
+    {xp2     cr.p  refrp  pab  vbn.l}
+    {xp6     cr.p  refrp  psb  ctrl.l}
     {xp1     co.p  outrp  pab  vcm}
     {xp5     co.p  outrp  psb  outp}
     {xp9     cs.p  sensep tst  outp}
@@ -772,8 +823,8 @@ row swp p vdda {
     {xp10    cs.p  sensen tst  outn m}
     {xp7     co.p  outrn  psb  outn m}
     {xp3     co.p  outrn  pab  vcm m}
-    {xp8     cr.p  refrn  psb  ctrl m}
-    {xp4     cr.p  refrn  pab  vbn m}
+    {xp8     cr.p  refrn  psb  ctrl.r m}
+    {xp4     cr.p  refrn  pab  vbn.r m}
     tap
 }
 
