@@ -93,6 +93,7 @@ and prints `signoff/pending`.
 |---|---|
 | spice/ | one subcircuit a file, the top included |
 | rtl/ | the logic, synthesisable SystemVerilog |
+| layout/ | the Magic Tcl that draws stage 1's MDAC (`make layout`), and the script of its picture (`make layout-png`) |
 | benches/ | ngspice decks and the Tcl of the whole-converter benches |
 | scripts/ | Tcl measurements |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
