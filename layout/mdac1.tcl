@@ -378,9 +378,15 @@ proc make_links {} {
             if {[link_free $x [netwidth $net] $plevel $hi $net]} { lappend taken $best } else { set rows "" }
         }
         if {$rows eq ""} {
-            set own [lsort -integer -index 1 [lmap r [dict get $chans $net] {list $r $LEVEL($r)}]]
-            set rows [list [lindex $own 0 0]]
-            set hi [lindex $own 0 1]
+            # else down to the net's first row below the pin, in reach of x
+            set own {}
+            foreach r [dict get $chans $net] {
+                lassign $XLIM($COL($r)) xl xr
+                if {$LEVEL($r) > $plevel && $x >= $xl && $x <= $xr} { lappend own [list $r $LEVEL($r)] }
+            }
+            if {$own eq ""} { error "the pin of $net at $x reaches none of its rows" }
+            lassign [lindex [lsort -integer -index 1 $own] 0] row hi
+            set rows [list $row]
             if {![link_free $x [netwidth $net] $plevel $hi $net]} { error "the wire from $net's pin at $x is blocked" }
         }
         lappend LINKS [list $net $x $plevel $hi $rows $y]
@@ -719,7 +725,7 @@ proc cmfb_cap {c side xc y0} {
     set sg [expr {$side eq "p" ? 1 : -1}]
     add_pin $bot [expr {$xc + $sg * 1.5}] $y0
     set yv [expr {$y0 - 1.0}]
-    set xt [expr {$xc - $sg * 1.2}]
+    set xt [expr {$xc - $sg * min(1.2, $u / 2.0 - 1.05)}]
     vbar m6 $xt [expr {$yv - 0.85}] [expr {$yc - $u / 2.0 + 0.4}] 1.7
     topvia $xt $yv
     add_pin $top $xt $yv
