@@ -23,7 +23,7 @@ array set SIZE {
     xml   {p 100 0.5  20}   xmc   {p 100 0.5  20}
     xmn   {n  80 0.5  16}   xms   {n  55 1    11}   xmf   {n  10 1     2}
     xbt   {p  30 0.5   6}   xbi   {p   8 1     1}   xbr   {p   8 1     1}
-    xbd   {n   4 2     1}   xbm   {n   4 2     1}
+    xbd   {n   2 1     1}   xbm   {n   2 1     1}
 }
 # cmfb: sense, output-refresh and bias-refresh switches
 array set SIZE {

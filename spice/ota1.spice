@@ -34,17 +34,17 @@ xmf1   foldp ctrl vss vss sg13_lv_nmos w=10u l=1u ng=2         $ 20 uA under CMF
 xmf2   foldn ctrl vss vss sg13_lv_nmos w=10u l=1u ng=2         $ matched to xmf1
 
 * booster on the positive folding node
-xbt1   boostp vbp vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6     $ 15 uA, unity gain near 300 MHz on the cascode gate
+xbt1   boostp vbp vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6     $ 15 uA, booster loop crosses over near 100 MHz
 xbi1   gatep foldp boostp vdda sg13_lv_pmos w=8u l=1u ng=1     $ bulk at vdda raises Vsg so the pair stays saturated
 xbr1   mirp vbnc boostp vdda sg13_lv_pmos w=8u l=1u ng=1       $ reference side, matched to xbi1
-xbd1   mirp mirp vss vss sg13_lv_nmos w=4u l=2u ng=1           $ mirror load, long L for booster gain
-xbm1   gatep mirp vss vss sg13_lv_nmos w=4u l=2u ng=1          $ matched to xbd1
+xbd1   mirp mirp vss vss sg13_lv_nmos w=2u l=1u ng=1           $ mirror load, its pole far above the booster crossover
+xbm1   gatep mirp vss vss sg13_lv_nmos w=2u l=1u ng=1          $ matched to xbd1
 
 * booster on the negative folding node
 xbt2   boostn vbp vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6     $ as xbt1
 xbi2   gaten foldn boostn vdda sg13_lv_pmos w=8u l=1u ng=1     $ as xbi1
 xbr2   mirn vbnc boostn vdda sg13_lv_pmos w=8u l=1u ng=1       $ as xbr1
-xbd2   mirn mirn vss vss sg13_lv_nmos w=4u l=2u ng=1           $ as xbd1
-xbm2   gaten mirn vss vss sg13_lv_nmos w=4u l=2u ng=1          $ as xbm1
+xbd2   mirn mirn vss vss sg13_lv_nmos w=2u l=1u ng=1           $ as xbd1
+xbm2   gaten mirn vss vss sg13_lv_nmos w=2u l=1u ng=1          $ as xbm1
 
 .ends ota1
