@@ -23,6 +23,6 @@ and joins them in the OTA's sink channel, which carries no control line, so
 ctrl no longer crosses the switch rows. Nets that hold or set a charge keep
 an empty track on each side and extra room between Metal5 wires. ctrl now
 carries 43 fF, 7.6 fF of it to control lines (most to the CMFB's own
-refresh gates), and mdac1_cmfb at tt settles within 4.4 mV after 7 periods
+refresh gates), and mdac1_cmfb at tt settles within 5.1 mV after 5 periods
 (`signoff sim signoff/bripipe.toml mdac1_cmfb --corner tt` on the extracted
-layout).
+layout of commit 53a9726).

@@ -30,5 +30,5 @@ of the OTA (the positive side's DAC gates left, the negative side's right).
 The right-hand device of each matched pair is drawn mirrored, and the
 Metal5 wires and tracks of each differential pair are placed as mirror
 images. The slow tail is gone. `signoff run signoff/mdac1.toml` on the extracted
-layout of commit d4e130a gives 0.044 % at tt, 0.055 % at ss_hot, 0.081 % at
-ss_cold and 0.034 % at ff_cold.
+layout of commit 53a9726 gives 0.030 % at tt, 0.011 % at ss_hot, 0.030 % at
+ss_cold and 0.033 % at ff_cold.
