@@ -116,6 +116,7 @@ codes and weights as read through stages 4 to 6 and the flash, and
 |---|---|
 | spice/ | one subcircuit a file, the top included |
 | rtl/ | the logic, synthesisable SystemVerilog |
+| layout/ | the Magic Tcl that draws stage 1's MDAC (`make layout`), and the script of its picture (`make layout-png`) |
 | benches/ | ngspice decks and the Tcl of the whole-converter benches |
 | scripts/ | Tcl measurements |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
