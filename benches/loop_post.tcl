@@ -26,10 +26,10 @@ proc loop::figures {path} {
 # every loop of a bench
 # ------------------------------------------------------------------------------
 # The differential and common-mode loops are read at each residue, and the two
-# booster loops at each residue. Returns a list of name and value pairs, the
-# worst first.
+# booster loops at each residue unless boosters is 0. Returns a list of name
+# and value pairs, the worst first.
 
-proc loop::table {folder} {
+proc loop::table {folder {boosters 1}} {
     variable cases
     set rows {}
     set worst {}
@@ -44,6 +44,9 @@ proc loop::table {folder} {
             lappend rows [string map {phase_margin dc_loop_gain} $name]_${case}_db $dc
         }
         lappend worst ${name}_deg [tcl::mathfunc::min {*}$margins]
+    }
+    if {!$boosters} {
+        return [concat $worst $rows]
     }
 
     set margins {}
@@ -71,21 +74,28 @@ proc loop::table {folder} {
 # main
 # ------------------------------------------------------------------------------
 # An optional word names the stage, and prefixes every figure (stage2_...).
+# --without-boosters leaves the booster loops out, for a bench that does not
+# break them.
 
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "loop_post: SIGNOFF_DIR is not set"
     exit 1
 }
+set boosters 1
+if {[set index [lsearch -exact $argv --without-boosters]] >= 0} {
+    set boosters 0
+    set argv [lreplace $argv $index $index]
+}
 set prefix ""
 if {[llength $argv] > 1 || ([llength $argv] == 1 && ![regexp {^[a-z][a-z0-9]*$} [lindex $argv 0]])} {
-    puts stderr "loop_post: the only argument is a lower-case stage name, got '$argv'"
+    puts stderr "loop_post: the arguments are a lower-case stage name and --without-boosters, got '$argv'"
     exit 1
 }
 if {[llength $argv] == 1} {
     set prefix "[lindex $argv 0]_"
 }
 
-if {[catch {loop::table $env(SIGNOFF_DIR)} table]} {
+if {[catch {loop::table $env(SIGNOFF_DIR) $boosters} table]} {
     puts stderr "loop_post: $table"
     exit 1
 }

@@ -13,15 +13,17 @@
 * switches, and copies of those switches outside the cell close the loops
 * through Tian probes instead. The open switches stay in place, so the probed
 * loops carry their junction capacitance twice, which errs low.
-* Each booster loop is broken at its cascode gate by handing the cascode over
-* to a copy outside the cell whose gate sits behind a Tian probe. The copy
-* runs at mult = 1e-6 until then, and the cell's own device at 1e-6 while the
-* copy stands in, so the circuit is the same either way.
+* The booster loops are broken in mdac1_booster, which needs the schematic.
 
 * reltol is relaxed to 1e-3 and the step limit raised to 0.5 ns. At tt no
 * figure moved in its last printed digit, and the run takes a fifth of the
 * time.
 .option reltol=1e-3
+
+* The other blocks come from their schematics where a configuration does not
+* list them.
+.include ../spice/mdac2.spice
+.include ../spice/bias.spice
 
 * ------------------------------------------------------------------------------
 * supplies, bias and references
@@ -140,13 +142,6 @@ isn   0 xsn dc 0 ac 0
 xsnn  xsn vddc xdut.xcmfb.sensen 0    sg13_lv_nmos w=2u l=0.26u ng=1
 xsnp  xsn 0    xdut.xcmfb.sensen vdda sg13_lv_pmos w=4u l=0.26u ng=1
 
-* booster paths: Tian probe from the booster output to a copy of the cascode
-vgp   xgp xdut.xota.gatep dc 0 ac 0
-igp   0 xgp dc 0 ac 0
-xcasp outp xgp xdut.xota.foldp 0 sg13_lv_nmos w=80u l=0.5u ng=16
-vgn   xgn xdut.xota.gaten dc 0 ac 0
-ign   0 xgn dc 0 ac 0
-xcasn outn xgn xdut.xota.foldn 0 sg13_lv_nmos w=80u l=0.5u ng=16
 
 * ------------------------------------------------------------------------------
 * stage-2 load
@@ -211,11 +206,8 @@ save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(xdut.ctrl) v(xdut.xota.foldp)
 save v(xdut.xota.foldn) v(xdut.xota.gatep) v(xdut.xota.gaten)
 save v(xdut.xota.tail) v(xdut.xota.loadp) v(xdut.xota.loadn) v(xdut.botap)
 save v(xdut.botbp) v(out2p) v(out2n) v(xnext.ctrl) v(vddc)
-save v(xfp) v(xfn) v(xsp) v(xsn) v(xgp) v(xgn) i(vfp) i(vfn) i(vsp) i(vsn) i(vgp) i(vgn)
+save v(xfp) v(xfn) v(xsp) v(xsn) i(vfp) i(vfn) i(vsp) i(vsn)
 
-* booster copies idle
-alter @n.xcasp.nsg13_lv_nmos[mult] = 1e-6
-alter @n.xcasn.nsg13_lv_nmos[mult] = 1e-6
 
 * settle both amplify phases
 tran 50p 300n 0 500p
@@ -334,58 +326,6 @@ foreach case zero full
   wrdata loop_cm_{$case}.txt tcm
   alter isp acmag = 0
   alter isn acmag = 0
-
-  * booster loop of the positive side, cascode handed to its copy
-  alter @n.xdut.xota.xmn1.nsg13_lv_nmos[mult] = 1e-6
-  alter @n.xcasp.nsg13_lv_nmos[mult] = 1
-  op
-  let shift = 0
-  let shift = max(shift, abs(v(outp) - tran1.{$case}_outp))
-  let shift = max(shift, abs(v(outn) - tran1.{$case}_outn))
-  let shift = max(shift, abs(v(xdut.xota.foldp) - tran1.{$case}_foldp))
-  let shift = max(shift, abs(v(xdut.xota.gatep) - tran1.{$case}_gatep))
-  let tran1.worst_shift = max(tran1.worst_shift, shift)
-  alter vgp acmag = 1
-  ac dec 20 10k 10g
-  let bv1 = v(xgp)
-  let bi1 = i(vgp)
-  set first = $curplot
-  alter vgp acmag = 0
-  alter igp acmag = 1
-  ac dec 20 10k 10g
-  let bv2 = v(xgp)
-  let bi2 = i(vgp)
-  let tboost = -1/(1 - 1/(2*({$first}.bi1*bv2 - {$first}.bv1*bi2) + {$first}.bv1 + bi2))
-  wrdata loop_boostp_{$case}.txt tboost
-  alter igp acmag = 0
-  alter @n.xdut.xota.xmn1.nsg13_lv_nmos[mult] = 1
-  alter @n.xcasp.nsg13_lv_nmos[mult] = 1e-6
-
-  * booster loop of the negative side, cascode handed to its copy
-  alter @n.xdut.xota.xmn2.nsg13_lv_nmos[mult] = 1e-6
-  alter @n.xcasn.nsg13_lv_nmos[mult] = 1
-  op
-  let shift = 0
-  let shift = max(shift, abs(v(outp) - tran1.{$case}_outp))
-  let shift = max(shift, abs(v(outn) - tran1.{$case}_outn))
-  let shift = max(shift, abs(v(xdut.xota.foldn) - tran1.{$case}_foldn))
-  let shift = max(shift, abs(v(xdut.xota.gaten) - tran1.{$case}_gaten))
-  let tran1.worst_shift = max(tran1.worst_shift, shift)
-  alter vgn acmag = 1
-  ac dec 20 10k 10g
-  let bv1 = v(xgn)
-  let bi1 = i(vgn)
-  set first = $curplot
-  alter vgn acmag = 0
-  alter ign acmag = 1
-  ac dec 20 10k 10g
-  let bv2 = v(xgn)
-  let bi2 = i(vgn)
-  let tboost = -1/(1 - 1/(2*({$first}.bi1*bv2 - {$first}.bv1*bi2) + {$first}.bv1 + bi2))
-  wrdata loop_boostn_{$case}.txt tboost
-  alter ign acmag = 0
-  alter @n.xdut.xota.xmn2.nsg13_lv_nmos[mult] = 1
-  alter @n.xcasn.nsg13_lv_nmos[mult] = 1e-6
 
   * the full-residue levels take over after the first pass
   alter vdhn dc = 0

@@ -199,6 +199,19 @@ each was closed or stands in signoff/pending.
        not built, so the case stands in signoff/pending as
        ripple_coefficients.
      - supply_ripple, with reset coefficients
+   * - T6
+     - After calibration at ss_cold the codes stepped by 15 instead of 16
+       (11 to 237 for 8 to 248), a gain 6 % low that the endpoint fit hid.
+       The comparators latched 0.2 ns after the phases rose, while plates
+       that go to refn through NMOS were still at their sampled level, so a
+       latch decided inputs far from its threshold the wrong way. Stage 4 read
+       every B residue of stage 3 as 0, and stage 3's weights read 60 and 61
+       quarter LSB. The flash dither and the simulator's reltol were cleared.
+     - serious
+     - The clock generator delays each latch clock by a second long-L delay
+       line, to 0.60 ns after its phase at tt and 0.75 ns at ss_cold.
+     - calibrated_gain (own row, 3 %); make stage3-cal, which prints stage
+       3's codes and weights through the whole converter
    * - T7
      - The CI run took 104.7 of its 120 minutes, with no room for the model,
        the chain and the flow. Seven static runs and seven calibrate runs

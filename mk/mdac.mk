@@ -36,7 +36,8 @@ ota-gain:
 	test $$status -eq 0 && test $$(grep -c -E "^gain_[a-z_]+_db = -?[0-9]" run.log) -eq 2 && \
 	! grep -q "ota1_gain:" run.log
 
-# stage-1 loop, settling and common-mode start-up at the crossed corners of
-# corners/crossed.toml, not part of CI, about 42 CPU minutes, 15 on three cores
+# block benches at the crossed corners of corners/crossed.toml, not part of
+# CI, about 65 CPU minutes, 17 on four cores
 crossed:
-	signoff sim corners/crossed.toml mdac1_loop mdac1_settle mdac1_cmfb -j 3 --out build/crossed
+	signoff sim corners/crossed.toml mdac1_loop mdac1_booster mdac1_settle mdac1_cmfb \
+	    stage2_loop stage3_loop stage6_loop comparator clockgen flash2 -j 4 --out build/crossed

@@ -134,6 +134,19 @@ test loop-bad-prefix {a stage name that is no plain word fails} -body {
     list [dict get $figures exit] [string match "*lower-case stage name*" [dict get $figures text]]
 } -result {1 1}
 
+test loop-without-boosters {without boosters the other loops are read and no booster figure is printed} -body {
+    set figures [post [file join $cases missing] --without-boosters]
+    list [dict get $figures exit] \
+        [near [dict get $figures phase_margin_deg] [lindex $bad(diff) 0] 0.3] \
+        [dict exists $figures booster_phase_margin_deg]
+} -result {0 1 0}
+
+test loop-without-boosters-prefix {the option and a stage name go together} -body {
+    set figures [post [file join $cases worst_full] --without-boosters stage2]
+    list [dict get $figures exit] [dict exists $figures stage2_cm_phase_margin_deg] \
+        [dict exists $figures stage2_booster_phase_margin_deg]
+} -result {0 1 0}
+
 test loop-missing {a run folder without one booster file fails} -body {
     set figures [post [file join $cases missing]]
     list [dict get $figures exit] [string match "*loop_boostn_full.txt is missing*" [dict get $figures text]]

@@ -13,7 +13,7 @@ them to form corrected codes.
 
 ```
  vinp/vinn --> STAGE1 --> STAGE2 --> STAGE3 --> STAGE4 --> STAGE5 --> STAGE6 --> FLASH2
- refp/refn      | mdac1     | mdac2     | mdac3     | mdac3     | mdac3     | mdac3     |
+ refp/refn      | mdac1     | mdac2     | mdac3     | mdac4     | mdac4     | mdac4     |
  vcm            | 2 comp    | 2 comp    | 2 comp    | 2 comp    | 2 comp    | 2 comp    | 3 comp
                 v           v           v           v           v           v           v
              dec[14:0] (15 SR-latched decisions) --> bripipe_logic --> code[7:0]
@@ -24,7 +24,9 @@ them to form corrected codes.
 Each stage is a bottom-plate-sampled flip-around MDAC on cap_cmim with a
 fully differential folded-cascode OTA and switched-capacitor common-mode
 feedback, and two dynamic latched comparators whose thresholds of +-Vref/4 are
-set by a capacitor ratio. Stages 4 to 6 are copies of the stage-3 cell.
+set by a capacitor ratio. Stages 4 to 6 use the stage-3 MDAC without its
+calibration switching (mdac4), since they are never calibrated or forced.
+Stage 1's MDAC is drawn in Magic from the kit's device generators.
 
 ## Results
 
@@ -79,8 +81,9 @@ minutes on eight cores, inside the limit of 120 but far over the aim of 30.
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog (with
-libvvp for d_cosim), Tcl 8.6, GNU make, and `signoff`, the
-project's sign-off command. The IHP SG13G2 PDK must lie under `$PDK_ROOT`.
+libvvp for d_cosim), Magic and Netgen (layout and its checks), KLayout (the
+layout's picture, whose script is Python because KLayout takes no Tcl), Tcl
+8.6, GNU make, and `signoff`, the project's sign-off command. The IHP SG13G2 PDK must lie under `$PDK_ROOT`.
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off; any
 other verdict leaves the design open, with the open items in `signoff/pending`.
 
@@ -98,10 +101,9 @@ and prints `signoff/pending`.
 
     make test
 
-Stage 1's loop, settling and common-mode benches also run outside CI at five
-corners that cross process, supply, temperature and passives within the
-specification's ranges (about 42 CPU minutes). The results are recorded in
-Stage 1 at crossed corners, in doc/.
+The block benches also run outside CI at five corners that cross process,
+supply, temperature and passives within the specification's ranges (about 65
+CPU minutes). The results are recorded in Blocks at crossed corners, in doc/.
 
     make crossed
 
