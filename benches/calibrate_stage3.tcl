@@ -175,7 +175,7 @@ proc stage3::clock_deck {options} {
         "xclocks vddc 0 clk lclk clocks" \
         "vsupc  vddc_src 0 dc {vddc}" \
         "rsupc  vddc_src vddc 0.2" \
-        "vclk   clk_src 0 pulse(0 {vddc} 4.75n 0.5n 0.5n 24.5n 50n)" \
+        "vclk   clk_src 0 [converter::clock_source]" \
         "rclk   clk_src clk 50" \
         [format ".ic v(vddc)=%g v(vddc_src)=%g" [dict get $options vddc] [dict get $options vddc]] \
         ".control" "set num_threads=1" "set wr_singlescale" \

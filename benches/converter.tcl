@@ -224,8 +224,34 @@ proc converter::sources {ripple} {
         "lrefn  refn_l refn 1n" \
         "ibias  vdda_src ibias dc 10u" \
         "rbias  vdda_src ibias 10meg" \
-        "vclk   clk_src 0 pulse(0 {vddc} 4.75n 0.5n 0.5n 24.5n 50n)" \
+        "vclk   clk_src 0 [clock_source]" \
         "rclk   clk_src clk 50"]
+}
+
+# The clock: 0 to vddc, 0.5 ns edges, high for 24.5 ns of each 50 ns period,
+# first rising at 4.75 ns. Each edge is written as four straight segments of
+# 0.125 ns, so the waveform is that of a pulse source, but every corner is a
+# break point where ngspice restarts with a short step. With the two corners
+# of a pulse edge only, the step grew to 0.14 ns across the edge at ff_cold,
+# the receiver's first inverter switched inside one step, Newton's method
+# drove its output to NaN, and the run stopped with a collapsed time step
+# (doc/failures/converter_clock_receiver_nan.md).
+proc converter::clock_source {} {
+    variable period
+    set first 4.75e-9
+    set edge  0.5e-9
+    set high  24.5e-9
+    set segments 4
+    set points [list 0 0]
+    foreach {begin from to} [list $first 0 1 [expr {$first + $edge + $high}] 1 0] {
+        for {set k 0} {$k <= $segments} {incr k} {
+            set level [expr {$from + ($to - $from) * double($k) / $segments}]
+            lappend points [format %.6gn [expr {($begin + $k * $edge / $segments) * 1e9}]] \
+                [format "{%g*vddc}" $level]
+        }
+    }
+    lappend points [format %.6gn [expr {($first + $period) * 1e9}]] "{0*vddc}"
+    return "pwl([join $points { }]) r=[format %.6gn [expr {$first * 1e9}]]"
 }
 
 proc converter::deck {options title body} {

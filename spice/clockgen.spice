@@ -46,8 +46,9 @@ xdl2  dl_b  late_b  vdd vss ck_inv  nwidth=0.3u pwidth=0.3u nlength=0.55u plengt
 * refn do so through NMOS gated by the phase, which turn on only near the top
 * of its edge at ss_cold; a latch clock 0.2 ns behind the phase resolved the
 * partly formed difference there, wrongly for inputs far from threshold.
-* The line is 0.4 um wide: at 0.3 um the whole converter stopped at ff_cold
-* with a collapsed time step 0.15 ns after a clock edge.
+* The line is 0.4 um wide. A stop of the whole converter at ff_cold was first
+* put down to the 0.3 um width; it came from the receiver's first inverter
+* (doc/failures/converter_clock_receiver_nan.md), and 0.4 um was kept.
 xll1  late_b ll_b   vdd vss ck_inv  nwidth=0.4u pwidth=0.4u nlength=0.8u plength=0.4u   $ latch delay line, long L, 0.4 um wide
 xll2  ll_b  latch_b vdd vss ck_inv  nwidth=0.4u pwidth=0.4u nlength=0.8u plength=0.4u   $ as xll1
 

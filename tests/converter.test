@@ -29,6 +29,16 @@ test input-pwl {levels step 20 ns before their sample, repeats add no step} -bod
     lmap value $points {format %.4g $value}
 } -result {0 0.6 8.5e-08 0.6 8.55e-08 0.45}
 
+test clock-source {edges of 0.5 ns in four segments, a 50 ns repeat from the first edge} -body {
+    regexp {^pwl\((.*)\) r=(.*)$} [converter::clock_source] -> points repeat
+    list [llength $points] [lrange $points 2 11] [lrange $points end-1 end] $repeat
+} -result {24 {4.75n 0*vddc 4.875n 0.25*vddc 5n 0.5*vddc 5.125n 0.75*vddc 5.25n 1*vddc} {54.75n 0*vddc} 4.75n}
+
+test clock-source-fall {the falling edge starts 24.5 ns after the rising edge ends} -body {
+    regexp {^pwl\((.*)\) r=} [converter::clock_source] -> points
+    lrange $points 12 21
+} -result {29.75n 1*vddc 29.875n 0.75*vddc 30n 0.5*vddc 30.125n 0.25*vddc 30.25n 0*vddc}
+
 # ------------------------------------------------------------------------------
 # VCD
 # ------------------------------------------------------------------------------
