@@ -61,6 +61,24 @@ rclk  clk_src clk 50
 xwclk clk vss cparasitic c=20f
 xclock vddc vss clk p1 p1e p2 p2e lat1 lat2 lclk clockgen
 
+* The operating point of the clock generator, whose phases hold each other
+* off, failed at ss_cold in 3 of 30 mismatch samples once the latch delay line
+* was added. The nodesets give it the state that it holds with clk high: p1,
+* p1e and lat2 high (doc/failures/comparator_clockgen_operating_point.md).
+.nodeset v(xclock.clk_b)=0 v(xclock.ck)={vddc} v(xclock.ck_b)=0
+.nodeset v(xclock.xph1.fb_b)={vddc} v(xclock.xph1.fb)=0 v(xclock.xph1.start)={vddc}
+.nodeset v(xclock.xph1.phase_b)=0 v(xclock.xph1.dl_b)={vddc} v(xclock.xph1.late_b)=0
+.nodeset v(xclock.xph1.ll_b)={vddc} v(xclock.xph1.latch_b)=0 v(xclock.xph1.ph_n)={vddc}
+.nodeset v(xclock.xph1.ph_x)=0 v(xclock.xph1.phe_n)={vddc} v(xclock.xph1.lat_n)={vddc}
+.nodeset v(xclock.xph1.lat_x)=0
+.nodeset v(xclock.xph2.fb_b)=0 v(xclock.xph2.fb)={vddc} v(xclock.xph2.start)=0
+.nodeset v(xclock.xph2.phase_b)={vddc} v(xclock.xph2.dl_b)=0 v(xclock.xph2.late_b)={vddc}
+.nodeset v(xclock.xph2.ll_b)=0 v(xclock.xph2.latch_b)={vddc} v(xclock.xph2.ph_n)=0
+.nodeset v(xclock.xph2.ph_x)={vddc} v(xclock.xph2.phe_n)=0 v(xclock.xph2.lat_n)=0
+.nodeset v(xclock.xph2.lat_x)={vddc}
+.nodeset v(p1)={vddc} v(p1e)={vddc} v(lat2)={vddc} v(xclock.p1e_x)=0
+.nodeset v(p2)=0 v(p2e)=0 v(lat1)=0 v(xclock.p2e_x)={vddc}
+
 * the phase lines carry the converter's other stages, as in mdac1_settle
 xcp1  p1  vss cap_cmim w=10u l=10u
 xcp1e p1e vss cap_cmim w=10u l=10u

@@ -367,7 +367,11 @@ reverse. The events of one period at the typical corner are listed below.
    * - p2 high (stage 1 amplifies)
      - 25.0 to 49.5 ns
    * - lat1 rises (odd comparators decide)
-     - about 0.6 ns after p2 rises (clockgen bench by hand, schematic)
+     - 0.60 ns after p2 rises (0.75 ns at ss_cold, 0.92 ns at ss_hot,
+       0.42 ns at ff_cold; clockgen bench by hand, schematic, with the latch
+       delay line at 0.3 um; the same bench put the present 0.4 um line
+       within 0.01 ns of these at the four corners, as Blocks at crossed
+       corners, section 3, records)
    * - settling figure taken
      - 22 ns after p2 rises
 

@@ -239,3 +239,17 @@ each was closed or stands in signoff/pending.
      - make test-logic (own error 0.23 and 0.15 LSB, code centres 1.07 and
        1.27 LSB in its two error sets); calibrated_codes_typical and
        calibrated_codes_mismatch
+   * - T9
+     - With the latch delay line in the clock generator, the whole-converter
+       runs at ff_cold stopped 0.15 to 0.26 ns into a rising clock edge with
+       a collapsed time step, and the CI run of commit 368d6b8 failed on
+       them. The pulse source's edge let the step grow to 0.14 ns, the
+       receiver's first inverter switched inside one step, and Newton's
+       method drove its output to NaN, from which the OSDI transistor
+       models do not recover.
+     - serious
+     - The whole-converter benches write each 0.5 ns clock edge as four
+       straight segments, the same waveform with a break point every
+       0.125 ns (doc/failures/converter_clock_receiver_nan.md).
+     - raw_codes, calibrated_codes and power at ff_cold; clock-source in
+       tests/converter.test
