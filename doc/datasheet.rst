@@ -377,3 +377,36 @@ reverse. The events of one period at the typical corner are listed below.
 
 Odd-stage and flash decisions are registered on the rising edge of lclk and
 even-stage decisions on the falling edge, half a period after their latch.
+
+6. Layout of stage 1's MDAC
+===========================
+
+.. image:: mdac1_layout.png
+   :width: 320px
+
+Stage 1's MDAC (cell mdac1: OTA, CMFB, switches with their drivers and the
+capacitor array) is drawn by layout/mdac1.tcl, which places the kit's own
+device generators in Magic; `make layout` writes build/layout/mdac1.gds and
+`make layout-png` the picture above. The cell measures 104.4 x 165.0 um
+(bounding box of the GDS of the CI run below).
+
+- The 16 capacitor units of cap_cmim sit in four rows inside a ring of 20
+  dummies whose plates are tied to vss. Each side's Cf, Cs_a and Cs_b are
+  interleaved about the centre of the array, so that each group's centroid
+  is the centre. The summing nodes leave the array through its middle gap.
+- The OTA's input pair is cross-coupled over two rows, and the floor plan is
+  mirror-symmetric about the array's middle, with the right-hand device of
+  each matched pair drawn mirrored.
+- The switches sit between the array and the OTA, with the resets and the
+  output short in the middle of their rows. The drivers of each side's DAC
+  gates form a block on that side of the OTA, inside a guard ring.
+- Wiring runs on Metal3 to Metal5 tracks above each row of transistors, with
+  the capacitor array on Metal4, Metal5 and TopMetal1.
+
+signoff/mdac1.toml checks the layout with the kit's DRC and with LVS against
+spice/mdac1.spice, extracts its capacitance with Magic (no resistance or
+inductance), and judges the phase-margin row on the extracted netlist at the
+four corners. A planted fault, one Cf unit joined to the Cs bottom-plate bus
+(tests/faults/mdac1_cf_unit_on_cs_bus.patch), must make LVS fail. In
+signoff/bripipe.toml mdac1 has its layout key, so every stage-1 row and both
+whole-converter benches simulate the extracted netlist.
