@@ -177,18 +177,26 @@ gives ctl[20:0], code[7:0] and cal_busy.
 4. Characteristics
 ==================
 
-All figures are simulated on the schematic; nothing is drawn or extracted yet.
 Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and
-ff_cold (1.32 V, -20 C), the reference fixed at 0.5 V. "CI run" is
-``signoff run signoff/bripipe.toml`` in the CI run of 2026-12-20 on a clean
-clone (commit 531501b). "Loop runs" are ``signoff sim signoff/bripipe.toml
-BENCH --corner CORNER`` of mdac1_settle, mdac1_loop, mdac1_cmfb and the stage
-loop benches at each corner, run on 2026-12-20 on the tree of commit 55bd5ed,
-after the booster mirrors were shortened (Section 4.1). On that tree the
-static and calibrate benches were run at tt and ss_cold without mismatch
-samples and repeated the CI run's figures, and the other whole-converter runs
-were not repeated. Each figure is the worst over the corners that its row
-names, and the corner is given.
+ff_cold (1.32 V, -20 C), the reference fixed at 0.5 V. Stage 1's MDAC is
+drawn (Section 6); every other block is simulated from its schematic.
+
+- "Extracted" figures simulate stage 1's layout, extracted by Magic with
+  capacitance only, with the other blocks from their schematics. They come
+  from ``signoff run signoff/bripipe.toml`` in the CI run of 2026-12-20 on a
+  clean clone of commit f9f1952 ("CI run"), as do the figures of the blocks
+  that are not drawn, the comparator and stages 2 to 6. The CI run of commit
+  2280d05 the same day gave the same figures, except that three comparator
+  samples at ss_cold found no operating point
+  (doc/failures/comparator_clockgen_operating_point.md).
+- "Schematic" figures of stage 1 come from ``signoff sim
+  signoff/bripipe.toml BENCH --corner CORNER`` of mdac1_settle, mdac1_loop
+  (which then also broke the booster loops) and mdac1_cmfb at each corner,
+  run on 2026-12-20 on the tree of commit 55bd5ed with stage 1 from its
+  schematic ("loop runs").
+
+Each figure is the worst over the corners that its row names, and the corner
+is given.
 
 .. list-table::
    :header-rows: 1
@@ -196,103 +204,141 @@ names, and the corner is given.
    * - Parameter
      - Condition
      - Limit
-     - Simulated
+     - Schematic
+     - Extracted
      - Run
    * - Resolution
      -
      - 8 bits
+     -
      - 8 bits
      - CI run, static and calibrate
    * - Conversion rate
      -
      - 20 MS/s
+     -
      - 20 MS/s
      - CI run, static and calibrate
    * - Latency
      - sample to code
+     -
      -
      - 5 periods
      - CI run, static (each code read 5 periods after its sample)
    * - Largest code error, raw
      - 16 DC inputs at code centres, endpoint fit
      - 4 LSB
-     - 0.93 LSB (ss_cold)
+     -
+     - 0 LSB (every corner)
      - CI run, static
    * - Largest code error, raw, mismatch
      - tt, 3 samples
      - 4 LSB
-     - 0.93 LSB
+     -
+     - 0.87 LSB (samples 1 and 3)
      - CI run, static
    * - Largest code error, calibrated
      - tt
      - 1 LSB
-     - 0 LSB
+     -
+     - 0.6 LSB
      - CI run, calibrate
    * - Largest code error, calibrated
      - every corner
      - 2 LSB
-     - 0.67 LSB (ss_cold; codes 6 % compressed there, see the open item calibration_gain)
+     -
+     - 0.6 LSB (tt, ss_hot, ss_cold; 0 at ff_cold)
      - CI run, calibrate
    * - Largest code error, calibrated, mismatch
      - tt, 3 samples
      - 1 LSB
-     - 0.93 LSB
+     -
+     - 1.0 LSB (sample 1)
+     - CI run, calibrate
+   * - Calibrated full-scale gain error
+     - end codes against 8 and 248
+     - +-3 % (own row)
+     -
+     - -0.42 % (tt, ss_hot, ss_cold; 0 at ff_cold); -1.25 % in sample 1
      - CI run, calibrate
    * - Code change under supply ripple
      - 50 mVpp, 3.1 MHz square on vdda
      - 1 LSB
+     -
      - 0 LSB (every corner)
      - CI run, static
    * - Analog and clock power
      - tt, 20 MS/s
      - 12 mW
-     - 1.33 mW
+     -
+     - 1.34 mW
+     - CI run, static
+   * - Power at the other corners
+     - 20 MS/s
+     -
+     -
+     - 1.10 (ss_cold) to 1.57 mW (ff_cold)
      - CI run, static
    * - Common-mode error at cal_start
      - stage-1 output, 1 ns before the calibration starts
      -
-     - 16.1 mV (tt, mismatch sample 2); 6.9 mV (ss_cold)
-     - CI run, calibrate
-   * - Power at the other corners
-     - 20 MS/s
      -
-     - 1.10 (ss_cold) to 1.56 mW (ff_cold)
-     - CI run, static
+     - 28.3 mV (tt, mismatch sample 2); 14.4 mV (ss_cold)
+     - CI run, calibrate
    * - Stage-1 settling error
      - 22 ns into amplify, worst of +-0.475 and +-0.15 V after the opposite decision
      - 0.2 %
      - 0.013 % (ss_cold)
-     - loop runs, mdac1_settle
+     - 0.034 % (ff_cold)
+     - loop runs; CI run, mdac1_settle
    * - Stage-1 settling tail
      - 70 ns into a 500 ns amplify phase, from its final value
      - 0.02 %
      - 0.00003 % (ss_cold)
-     - loop runs, mdac1_settle
+     - 0.0049 % (ss_hot)
+     - loop runs; CI run, mdac1_settle
    * - Stage-1 phase margin
      - with the sampling load, zero and full-scale residue
      - 60 deg (stretch 75)
      - 75.7 deg (ss_cold, zero residue; ff_cold, full residue)
-     - loop runs, mdac1_loop
+     - 74.8 deg (ss_cold, zero residue)
+     - loop runs; CI run, mdac1_loop
+   * - Stage-1 DC loop gain
+     - zero residue
+     -
+     - 56.7 dB (tt)
+     - 49.0 to 49.9 dB (every corner)
+     - loop runs; CI run, mdac1_loop
    * - Common-mode phase margin
      - with the sampling load, zero and full-scale residue
      - 60 deg
      - 95.4 deg (ss_cold)
-     - loop runs, mdac1_loop
+     - 95.1 deg (ss_cold)
+     - loop runs; CI run, mdac1_loop
    * - Output common mode after a rail start
      - 1 us, from either rail
      - 20 mV
      - 8.5 mV (ss_cold)
-     - loop runs, mdac1_cmfb
+     - 9.5 mV (ss_cold)
+     - loop runs; CI run, mdac1_cmfb
    * - Comparator threshold error
      - mean +- 3 sigma, 30 mismatch samples
      - +-70 mV
-     - -35.3 to +35.0 mV (low threshold, ss_hot)
+     - -50.3 to +38.6 mV (low threshold, ss_cold); high threshold -27.3 (ss_cold) to +28.0 mV (ss_hot)
+     -
      - CI run, comparator
    * - Comparator decision delay
      - lat to output, tt
      -
-     - 0.39 ns
+     - 0.42 ns (mean of the 30 samples)
+     -
      - CI run, comparator
+
+The extracted stage 1 settles to 0.034 % where its schematic settles to
+0.013 %, and its DC loop gain is 7 dB lower; the lower gain is not explained
+yet and stands in signoff/pending as extracted_loop_gain. Its differential
+loop keeps 74.8 degrees at ss_cold, 0.2 degrees short of the stretch, which
+gates nothing (phase_margin_stretch_extracted in signoff/pending).
 
 4.1 Loop stability
 ------------------
@@ -304,7 +350,9 @@ between the booster output and its cascode gate. Each is measured at zero
 residue and at a full-scale residue of about +0.55 V (D = +1, input
 +0.525 V), which puts the outputs beyond vcm +- 0.25 V. The project asks 60
 degrees of every loop. The smallest margin of each loop over both residues and
-the four corners is listed below, with its corner.
+the four corners is listed below, with its corner. Stage 1 is given from its
+schematic (loop runs) and from its extracted layout (CI run); stages 2 to 6
+are not drawn, and their figures come from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -315,30 +363,37 @@ the four corners is listed below, with its corner.
      - Common mode
      - Boosters
      - Run
-   * - 1
+   * - 1, schematic
      - stage-2 MDAC and comparator inputs
      - 75.7 deg (ss_cold)
      - 95.4 deg (ss_cold)
      - 70.1 deg (ff_cold)
      - loop runs, mdac1_loop
+   * - 1, extracted
+     - stage-2 MDAC and comparator inputs
+     - 74.8 deg (ss_cold)
+     - 95.1 deg (ss_cold)
+     - no figure: mdac1_booster names the schematic's cascode devices, which
+       the extracted netlist splits into fingers (signoff/pending)
+     - CI run, mdac1_loop
    * - 2
      - stage-3 MDAC and two comparators
      - 76.3 deg (ss_cold)
      - 93.4 deg (ff_cold)
      - 72.3 deg (ss_cold)
-     - loop runs, stage2_loop
+     - CI run, stage2_loop
    * - 3 to 5
      - next MDAC and two comparators
-     - 79.1 deg (ff_cold)
-     - 91.9 deg (ff_cold)
+     - 78.9 deg (ff_cold)
+     - 92.0 deg (ff_cold)
      - 66.6 deg (ff_cold)
-     - loop runs, stage3_loop
+     - CI run, stage3_loop
    * - 6
      - flash
-     - 79.1 deg (ss_cold)
-     - 91.9 deg (ff_cold)
+     - 79.5 deg (ss_cold)
+     - 92.0 deg (ff_cold)
      - 66.7 deg (ff_cold)
-     - loop runs, stage6_loop
+     - CI run, stage6_loop
 
 The booster mirrors run at L = 1 um. At L = 2 um their pole lay near the 70
 to 100 MHz crossover of the booster loops, and the loop benches, run before
@@ -388,7 +443,7 @@ Stage 1's MDAC (cell mdac1: OTA, CMFB, switches with their drivers and the
 capacitor array) is drawn by layout/mdac1.tcl, which places the kit's own
 device generators in Magic; `make layout` writes build/layout/mdac1.gds and
 `make layout-png` the picture above. The cell measures 104.4 x 165.0 um
-(bounding box of the GDS of the CI run below).
+(bounding box of the GDS built in the CI run).
 
 - The 16 capacitor units of cap_cmim sit in four rows inside a ring of 20
   dummies whose plates are tied to vss. Each side's Cf, Cs_a and Cs_b are

@@ -224,7 +224,9 @@ each was closed or stands in signoff/pending.
        calibration switching, 156 of the 1,639 transistors. signoff runs with
        16 workers, so the whole-converter runs start together.
      - the elapsed time printed by .ci/run; cpu_minutes_per_us of static and
-       calibrate in the README
+       calibrate in the README. The CI run of commit f9f1952 on a clean clone
+       took 83 min 37 s, with stage 1 extracted and the clock edges in
+       segments (case T9): over the aim of 80 minutes, inside the limit of 95.
    * - T8
      - With exact coefficients the 16 code centres can still be up to about
        1.5 LSB off after an endpoint fit. The back end resolves 1 LSB, the

@@ -30,53 +30,71 @@ Stage 1's MDAC is drawn in Magic from the kit's device generators.
 
 ## Results
 
-All figures are from the schematic (nothing is drawn or extracted yet). The
-whole-converter rows come from the CI run of 2026-12-20 on a clean clone
-(commit 531501b): `signoff run signoff/bripipe.toml`, which ended SIGNOFF
-OPEN. The stage-1 block rows and the loop rows come from the loop runs of
-2026-12-20 on the tree of commit 55bd5ed, which shortened the booster
-mirrors: `signoff sim signoff/bripipe.toml BENCH --corner CORNER` for each
-bench and corner. On that tree the static and calibrate benches were run at
-tt and ss_cold without mismatch samples and gave the CI run's figures again
-(raw 0 and 0.93 LSB, calibrated 0 and 0.67 LSB, 1.33 and 1.10 mW). The other
-corners and the mismatch samples of those benches were not rerun. The worst
+Stage 1's MDAC is drawn (doc/mdac1_layout.png). Every run that simulates
+stage 1 in CI uses its layout, extracted by Magic with capacitance only; the
+other blocks are simulated from their schematics. Each figure comes from one
+of two runs:
+
+- CI run: the CI run of 2026-12-20 on a clean clone of commit f9f1952
+  (`signoff run signoff/bripipe.toml`, SIGNOFF OPEN, every failing item on
+  signoff/pending; signoff/mdac1.toml SIGNOFF PASS). It gives the Extracted
+  column, and in the Schematic column the figures of the blocks that are not
+  drawn (stages 2 to 6 and the comparator). The CI run of commit 2280d05,
+  the same day, gave the same figures for every stage-1 and whole-converter
+  row, and none for three comparator samples at ss_cold, which found no
+  operating point then (doc/failures/comparator_clockgen_operating_point.md).
+- Loop runs: `signoff sim signoff/bripipe.toml BENCH --corner CORNER` of the
+  stage-1 benches on 2026-12-20, on the tree of commit 55bd5ed, with stage 1
+  from its schematic. They give the Schematic column of stage 1.
+
+With stage 1's schematic, the whole converter was last run by hand on
+2026-12-20 with the present calibration schedule, the latch delay line at
+0.3 um and the clock from a pulse source: the static bench gave raw codes
+without error at tt and ss_cold (1.325 and 1.094 mW), and the calibrate bench
+at ss_cold calibrated codes without error and no gain error. The worst
 corner is given where a row holds at every corner; the corners are tt,
 ss_hot, ss_cold and ff_cold.
 
-| Row | Limit | Result | Run | Status |
+| Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
-| settling, stage 1 | <= 0.2 % | 0.013 % (ss_cold) | loop runs | met |
-| settling tail, stage 1, 70 ns into a 500 ns phase | <= 0.02 % (own row) | 0.00003 % (ss_cold) | loop runs | met |
-| phase margin, stage 1, zero and full residue | >= 60 deg (stretch 75) | 75.7 deg (ss_cold and ff_cold) | loop runs | met, stretch met |
-| phase margin, stage 1, five crossed corners outside CI | >= 60 deg (stretch 75) | 74.2 deg (ss_cold_bcs) | crossed run (make crossed, commit 55bd5ed) | met, stretch missed |
-| common-mode phase margin | >= 60 deg | 95.4 deg (ss_cold) | loop runs | met |
-| booster loops, stage 1 | >= 60 deg (own row) | 70.1 deg (ff_cold) | loop runs | met |
-| loops of stages 2 to 6: differential, common mode, boosters | >= 60 deg (own rows) | 76.3, 91.9 and 66.6 deg | loop runs | met |
-| common mode 1 us after a rail start | <= 20 mV | 8.5 mV (ss_cold), settled in 5 to 6 periods | loop runs | met |
-| comparator thresholds, mean +- 3 sigma of 30 mismatch samples | +-70 mV | high -20.1 to +23.1 mV, low -35.3 to +35.0 mV (ss_hot) | CI run | met |
-| raw codes, endpoint fit | <= 4 LSB | 0.93 LSB (ss_cold; 0 at tt, ss_hot, ff_cold) | CI run | met |
-| raw codes, 3 mismatch samples at tt | <= 4 LSB | 0.93 LSB (sample 3) | CI run | met |
-| calibrated codes at tt | <= 1 LSB | 0 LSB | CI run | met |
-| calibrated codes, 3 mismatch samples at tt | <= 1 LSB | 0.93 LSB (sample 3) | CI run | met |
-| calibrated codes, every corner | <= 2 LSB | 0.67 LSB (ss_cold, where the codes come out 6 % compressed; listed in signoff/pending as calibration_gain) | CI run | met |
-| code shift under 50 mVpp ripple | <= 1 LSB | 0 LSB at every corner; 1 LSB in mismatch sample 3, which no row judges | CI run | met |
-| analog and clock power | <= 12 mW | 1.33 mW at tt | CI run | met |
-| model SNDR, model agreement | >= 46 dB, <= 1 LSB | not built | | pending |
-| logic bench, flow | 0 failures, no violations | not built | | pending |
-| outputs unknown after reset | 0 | 0 | CI run | met |
+| settling, stage 1 | <= 0.2 % | 0.013 % (ss_cold) | 0.034 % (ff_cold) | met |
+| settling tail, stage 1, 70 ns into a 500 ns phase | <= 0.02 % (own row) | 0.00003 % (ss_cold) | 0.0049 % (ss_hot) | met |
+| phase margin, stage 1, zero and full residue | >= 60 deg (stretch 75) | 75.7 deg (ss_cold, ff_cold) | 74.8 deg (ss_cold, zero residue) | met; stretch met on the schematic, missed by 0.2 deg extracted |
+| common-mode phase margin, stage 1 | >= 60 deg | 95.4 deg (ss_cold) | 95.1 deg (ss_cold) | met |
+| booster loops, stage 1 | >= 60 deg (own row) | 70.1 deg (ff_cold) | no figure: the bench names the schematic's devices | met on the schematic, pending extracted |
+| loop bias shift, stage 1 | <= 1 mV (own row) | | 0.12 mV (ss_hot) | met |
+| common mode 1 us after a rail start | <= 20 mV | 8.5 mV (ss_cold) | 9.5 mV (ss_cold) | met |
+| loops of stages 2 to 6: differential, common mode, boosters | >= 60 deg (own rows) | 76.3, 92.0 and 66.6 deg | (not drawn) | met |
+| comparator thresholds, mean +- 3 sigma of 30 mismatch samples | +-70 mV | high -27.3 (ss_cold) to +28.0 mV (ss_hot), low -50.3 (ss_cold) to +38.6 mV | (not drawn) | met |
+| raw codes, endpoint fit | <= 4 LSB | | 0 LSB at every corner | met |
+| raw codes, 3 mismatch samples at tt | <= 4 LSB | | 0.87 LSB (samples 1 and 3) | met |
+| calibrated codes at tt | <= 1 LSB | | 0.6 LSB | met |
+| calibrated codes, every corner | <= 2 LSB | | 0.6 LSB (tt, ss_hot, ss_cold; 0 at ff_cold) | met |
+| calibrated codes, 3 mismatch samples at tt | <= 1 LSB | | 1.0 LSB (sample 1) | met, no margin |
+| calibrated full-scale gain, every corner | within +-3 % (own row) | | -0.42 % (tt, ss_hot, ss_cold; 0 at ff_cold); -1.25 % in sample 1 | met |
+| code shift under 50 mVpp ripple | <= 1 LSB | | 0 LSB at every corner; 1 LSB in mismatch sample 1, which no row judges | met |
+| analog and clock power | <= 12 mW | | 1.34 mW at tt (1.10 to 1.57 mW over the corners) | met |
+| model SNDR, model agreement | >= 46 dB, <= 1 LSB | | not built | pending |
+| logic bench, flow | 0 failures, no violations | | not built | pending |
+| outputs unknown after reset | 0 | | 0 | met |
 
-Simulation time (design review, case R5): `make timing`, 10 periods of the
-whole converter at tt with the benches' final options (trapezoidal, reltol=5e-3,
-xmu=0.4, start from initial conditions), used 6.2 CPU minutes, that is 12.3 CPU
-minutes per simulated microsecond against the plan's budget of 5 (run
-2026-12-20, sharing the machine with two other runs). The same bench with the
-ss_cold and ss_hot model headers of a signoff run gave 10.3 and 10.5. A
-100-period run therefore takes about an hour, inside the calibrate bench's
-time-out of 120 minutes. The static bench runs 46 periods and the calibrate
-bench 90. In the CI run the static runs took 26.7 to 32.3 minutes and the
-calibrate runs 49.5 to 58.4 minutes (11.0 to 14.0 CPU minutes per simulated
-microsecond, eight runs at a time), and the whole of .ci/run took 104.7
-minutes on eight cores, inside the limit of 120 but far over the aim of 30.
+The calibrated codes at tt, ss_hot and ss_cold are exact up to code 152 and
+one code low from 168 up (167 to 247), a step at stage 1's upper threshold:
+with exact coefficients the rounding of the fractional weights can move a
+code centre by up to about 1.5 LSB (design review, third review, case T8).
+
+Simulation time. The static bench runs 45 periods (2.25 us) and the calibrate
+bench 66 (3.3 us). In the CI run, with the 14 whole-converter runs and the
+block benches sharing eight cores, a static run took 43.2 to 45.8 minutes and
+a calibrate run 54.4 to 56.0 minutes. The benches print ngspice's analysis
+time as cpu_minutes_per_us; it followed the elapsed time there, 19.1 to 20.2
+minutes per simulated microsecond for static and 16.4 to 16.9 for calibrate,
+with each run on about half a core. Run by hand at ff_cold with three or four
+runs on the eight cores, the calibrate deck took 8.6 and the static deck 9.1
+minutes per simulated microsecond (doc/failures/converter_clock_receiver_nan.md).
+The whole of .ci/run took 83 min 37 s on eight cores in the CI run (79 min
+52 s for commit 2280d05, whose three failing comparator samples ended early),
+against an aim of 80 minutes and a limit of 95.
 
 ## Tools
 

@@ -12,10 +12,11 @@ samples at ss_cold, and all samples at the other three corners, ran.
 The comparator bench has taken the clock generator from a 50 ohm clock
 source since the third review, and solves an operating point before each of
 its ten runs, with clk high. The clock generator's two phases hold each
-other off, so its operating point has more than one solution near the
-switching points of its gates, and with the latch delay line added each
-phase has two more inverters to settle. At ss_cold, in three samples, no
-method of ngspice found it. The earlier all-corner run of 30 samples, before
+other off, a loop through which Newton's method can settle on neither
+state, and with the latch delay line added each phase has two more
+inverters in it. At ss_cold, in three samples, neither Newton's method nor
+gmin stepping, source stepping or the transient operating point found a
+solution. The earlier all-corner run of 30 samples, before
 the latch delay line, had found it in every sample.
 
 ## Fix
