@@ -114,9 +114,8 @@ limits of the thresholds are -18.3 to +23.3 mV (high) and -36.3 to +34.0 mV
 flash dither steps are within 2.5 mV of their positions at every corner.
 
 In the CI runs of 2026-12-20 on clean clones of commits 2280d05 and f9f1952
-(the same figures in both), with the
-latch delay line at 0.4 um and stage 1 extracted from its layout, the
-calibrate bench gave a full-scale gain error of -0.42 % at tt, ss_hot and
+(the same figures in both), with the latch delay line at 0.4 um and stage 1
+extracted from its layout, the calibrate bench gave a full-scale gain error of -0.42 % at tt, ss_hot and
 ss_cold and 0 at ff_cold, and -1.25, 0 and -0.42 % in mismatch samples 1 to
 3. At ss_cold the calibrated codes run 8, 24, ... 152, 167, ... 247, one code
 low above stage 1's upper threshold, as at tt and ss_hot; the compression is
