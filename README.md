@@ -79,9 +79,12 @@ ss_hot, ss_cold and ff_cold.
 | outputs unknown after reset | 0 | | 0 | met |
 
 The calibrated codes at tt, ss_hot and ss_cold are exact up to code 152 and
-one code low from 168 up (167 to 247), a step at stage 1's upper threshold:
-with exact coefficients the rounding of the fractional weights can move a
-code centre by up to about 1.5 LSB (design review, third review, case T8).
+one code low from 168 up (167 to 247), a step at stage 1's upper threshold.
+The CI run does not read the coefficients out, so the step is not split into
+its causes. The logic's known-answer test holds the calibration's own error
+under a quarter LSB, and even exact coefficients leave the rounding of the
+fractional weights, which can move a code centre by up to about 1.5 LSB
+(design review, third review, case T8).
 
 Simulation time. The static bench runs 45 periods (2.25 us) and the calibrate
 bench 66 (3.3 us). In the CI run, with the 14 whole-converter runs and the
