@@ -76,7 +76,7 @@ ss_hot, ss_cold and ff_cold.
 | analog and clock power | <= 12 mW | | 1.34 mW at tt (1.10 to 1.57 mW over the corners) | met |
 | model SNDR, model agreement | >= 46 dB, <= 1 LSB | | not built | pending |
 | logic bench, flow | 0 failures, no violations | | not built | pending |
-| outputs unknown after reset | 0 | | 0 | met |
+| outputs unknown after reset | 0 | | | met: 0, from the RTL simulation of the logic in the CI run (no circuit) |
 
 The calibrated codes at tt, ss_hot and ss_cold are exact up to code 152 and
 one code low from 168 up (167 to 247), a step at stage 1's upper threshold.
