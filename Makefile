@@ -16,7 +16,7 @@ include $(wildcard mk/*.mk)
 # build
 # ------------------------------------------------------------------------------
 
-build: rtl layout
+build: rtl layout model-image
 
 # ------------------------------------------------------------------------------
 # main job
@@ -35,6 +35,7 @@ unit:
 	tclsh tests/calibration.test
 	tclsh tests/deck.test
 	tclsh tests/calibrate_stage3.test
+	tclsh tests/plot.test
 
 # Every configuration runs whole, and the pending list is printed whatever the
 # verdicts, before the status is passed on. signoff takes more workers than the
@@ -42,7 +43,7 @@ unit:
 # instead of in two waves that leave cores idle.
 SIGNOFF_JOBS := 16
 
-test: build unit test-logic test-comparator test-mdac
+test: build unit test-logic test-comparator test-mdac test-blocks test-flow
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	done; \

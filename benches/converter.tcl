@@ -11,6 +11,7 @@ namespace eval converter {
     variable start  5e-9
     variable ideal  {8 24 40 56 72 88 104 120 136 152 168 184 200 216 232 248}
     variable latency 5
+    variable hold   0.0
 }
 
 # ------------------------------------------------------------------------------
@@ -86,10 +87,13 @@ proc converter::setup {argv} {
 # stimulus
 # ------------------------------------------------------------------------------
 
+# A bench that holds the clock low for its first hold seconds shifts every
+# period by as much.
 proc converter::time_of {periods} {
     variable period
     variable start
-    expr {$start + $periods * $period}
+    variable hold
+    expr {$start + $hold + $periods * $period}
 }
 
 # Differential input of an ideal code's centre. Code c covers
@@ -238,7 +242,8 @@ proc converter::sources {ripple} {
 # (doc/failures/converter_clock_receiver_nan.md).
 proc converter::clock_source {} {
     variable period
-    set first 4.75e-9
+    variable hold
+    set first [expr {4.75e-9 + $hold}]
     set edge  0.5e-9
     set high  24.5e-9
     set segments 4
@@ -267,6 +272,7 @@ proc converter::deck {options title body} {
     file link -symbolic [file join $dir logic.vvp] $image
 
     set dec  [bus dec 0 14]
+    set tester {force1 scan_clk scan_en scan_in scan_update}
     set ctl  [bus ctl 0 20]
     set code [bus code 0 7]
     set lines {}
@@ -291,6 +297,13 @@ proc converter::deck {options title body} {
     lappend lines "rinn   vinn_src vinn 50"
     lappend lines "vrstn  rst_n 0 [dict get $body rst_n]"
     lappend lines "vcals  cal_start 0 [dict get $body cal_start]"
+    foreach pin $tester {
+        set source "dc 0"
+        if {[dict exists $body $pin]} {
+            set source [dict get $body $pin]
+        }
+        lappend lines [format "v%-6s %s 0 %s" $pin $pin $source]
+    }
     lappend lines ""
     lappend lines "* logic through d_cosim and Icarus"
     lappend lines ".model logic_in  adc_bridge(in_low={vddc/2} in_high={vddc/2} rise_delay=10p fall_delay=10p)"
@@ -298,10 +311,10 @@ proc converter::deck {options title body} {
     lappend lines ".model logic_sim d_cosim(simulation=\"ivlng\" sim_args=\[\"./logic.vvp\"\] delay=100p)"
     # Code and busy stay digital and are written as a VCD, so they add no
     # analog breakpoints.
-    set inputs [concat lclk rst_n cal_start $dec]
+    set inputs [concat lclk rst_n cal_start $tester $dec]
     set digital_in [lmap name $inputs {string cat $name _d}]
     set digital_ctl [lmap name $ctl {string cat $name _d}]
-    set digital_code [lmap name [concat $code cal_busy] {string cat $name _d}]
+    set digital_code [lmap name [concat $code cal_busy scan_out] {string cat $name _d}]
     lappend lines "alogic_in  \[$inputs\] \[$digital_in\] logic_in"
     lappend lines "alogic     \[$digital_in\] \[$digital_ctl $digital_code\] logic_sim"
     lappend lines "alogic_out \[$digital_ctl\] \[$ctl\] logic_out"
@@ -315,7 +328,11 @@ proc converter::deck {options title body} {
     lappend lines "set wr_singlescale"
     lappend lines "save i(vsupa) i(vsupc) [dict get $body save]"
     lappend lines "tran 0.5n [format %.6g [dict get $body stop]] uic"
-    lappend lines "eprvcd $digital_code > codes.vcd"
+    set recorded $digital_code
+    if {[dict exists $body record]} {
+        lappend recorded {*}[dict get $body record]
+    }
+    lappend lines "eprvcd $recorded > codes.vcd"
     lappend lines "wrdata supplies.data i(vsupa) i(vsupc)"
     foreach line [dict get $body writes] {
         lappend lines $line
@@ -467,4 +484,232 @@ proc converter::power {options from to} {
 
 proc converter::report {name value {format %.4g}} {
     puts "$name = [format $format $value]"
+}
+
+# ------------------------------------------------------------------------------
+# scan chain
+# ------------------------------------------------------------------------------
+# Coefficients are a dict of stage (1 to 3) to {weight_lo weight_hi offset} in
+# quarter LSB, control the two bits {force_hi force_lo}. Returns the 95 bits of
+# the chain from chain[0] up, which is also the order in which they are shifted
+# in.
+
+proc converter::chain_bits {coefficients {control 0}} {
+    set bits {}
+    foreach {value width} [list $control 2] {
+        for {set i 0} {$i < $width} {incr i} { lappend bits [expr {($value >> $i) & 1}] }
+    }
+    foreach stage {1 2 3} {
+        if {![dict exists $coefficients $stage]} {
+            error "chain: no coefficients for stage $stage"
+        }
+        lassign [dict get $coefficients $stage] low high offset
+        foreach {value width signed} [list $low 10 0 $high 10 0 $offset 11 1] {
+            if {![string is integer -strict $value]} {
+                error "chain: stage $stage coefficient '$value' is not an integer"
+            }
+            set least [expr {$signed ? -(1 << ($width - 1)) : 0}]
+            set most [expr {$signed ? (1 << ($width - 1)) - 1 : (1 << $width) - 1}]
+            if {$value < $least || $value > $most} {
+                error "chain: stage $stage coefficient $value does not fit $width bits"
+            }
+            for {set i 0} {$i < $width} {incr i} { lappend bits [expr {($value >> $i) & 1}] }
+        }
+    }
+    return $bits
+}
+
+# Tester waveforms that shift bits in from the time from on, one bit every
+# scan_period, with scan_en high around them and scan_in changing at the
+# falling edges, then scan_update high from update_rise to update_fall. Edges
+# take a tenth of a scan period. Returns a dict of pin to source text.
+
+proc converter::scan_sources {bits from scan_period update_rise update_fall} {
+    set edge [expr {0.1 * $scan_period}]
+    set clock [list 0 0]
+    set data [list 0 0]
+    set level 0
+    set t $from
+    foreach bit $bits {
+        if {$bit != $level} {
+            lappend data $t $level [expr {$t + $edge}] $bit
+            set level $bit
+        }
+        set rise [expr {$t + 0.5 * $scan_period}]
+        lappend clock $rise 0 [expr {$rise + $edge}] 1 [expr {$t + $scan_period}] 1 \
+            [expr {$t + $scan_period + $edge}] 0
+        set t [expr {$t + $scan_period}]
+    }
+    set done [expr {$t + $scan_period}]
+    if {$update_rise < $done || $update_fall <= $update_rise} {
+        error "scan: update must rise after the shift, at [format %.6g $done] s, and then fall"
+    }
+    set to_vddc {points {
+        set words {}
+        foreach {time value} $points {
+            lappend words [format "%.6g {%g*vddc}" $time $value]
+        }
+        return "pwl([join $words { }])"
+    }}
+    set enable [list 0 0 [expr {$from - $edge}] 0 $from 1 $t 1 [expr {$t + $edge}] 0]
+    set update [list 0 0 $update_rise 0 [expr {$update_rise + $edge}] 1 $update_fall 1 \
+        [expr {$update_fall + $edge}] 0]
+    dict create \
+        scan_clk    [apply $to_vddc $clock] \
+        scan_in     [apply $to_vddc $data] \
+        scan_en     [apply $to_vddc $enable] \
+        scan_update [apply $to_vddc $update]
+}
+
+# ------------------------------------------------------------------------------
+# decisions and corrected codes
+# ------------------------------------------------------------------------------
+
+# Times at which a signal of a VCD goes to level.
+proc converter::edges {changes name level} {
+    if {![dict exists $changes $name]} {
+        error "no value recorded for $name"
+    }
+    set times {}
+    set previous ""
+    foreach {time value} [dict get $changes $name] {
+        if {$value eq $level && $previous ne "" && $previous ne $level} {
+            lappend times $time
+        }
+        set previous $value
+    }
+    return $times
+}
+
+# The 15 decisions of each sample, dec0 first, each read just before the lclk
+# edge at which the logic takes it: stage 1 at the rising edge that starts
+# period n + 1, stage 2 at the falling edge of period n + 1, stage 3 at the
+# rising edge of period n + 2, and so on to the flash at that of period n + 4.
+# Needs lclk_d and dec0_d to dec14_d in the VCD.
+
+proc converter::decisions {options samples} {
+    variable period
+    set changes [read_vcd [file join [dict get $options dir] codes.vcd]]
+    set rising [edges $changes lclk_d 1]
+    set falling [edges $changes lclk_d 0]
+
+    set result {}
+    foreach sample $samples {
+        set bits {}
+        for {set j 0} {$j < 15} {incr j} {
+            set stage [expr {min($j / 2 + 1, 7)}]
+            set periods [expr {$sample + ($stage + 1) / 2}]
+            if {$stage % 2} {
+                set after [expr {[time_of $periods] - 0.25 * $period}]
+                set times $rising
+            } else {
+                set after [expr {[time_of $periods] + 0.25 * $period}]
+                set times $falling
+            }
+            set edge ""
+            foreach time $times {
+                if {$time >= $after} {
+                    set edge $time
+                    break
+                }
+            }
+            if {$edge eq "" || $edge > $after + 0.5 * $period} {
+                error "no lclk edge for stage $stage of sample $sample after $after s"
+            }
+            set level [level_at $changes dec${j}_d [expr {$edge - 1e-12}]]
+            if {$level ni {0 1}} {
+                error "decision $j of sample $sample is '$level' at $edge s"
+            }
+            lappend bits $level
+        }
+        lappend result $bits
+    }
+    return $result
+}
+
+# The code that the logic forms from one sample's decisions (dec0 first) and a
+# coefficient dict as for chain_bits: the weighted sum in quarter LSB, less
+# stage 1's offset, rounded and clipped. The reset coefficients give the
+# plain redundancy sum.
+
+namespace eval converter {
+    variable reset_coefficients {1 {256 256 0} 2 {128 128 0} 3 {64 64 0}}
+}
+
+proc converter::corrected_code {bits {coefficients ""}} {
+    variable reset_coefficients
+    if {$coefficients eq ""} {
+        set coefficients $reset_coefficients
+    }
+    if {[llength $bits] != 15} {
+        error "corrected code: [llength $bits] decisions, not 15"
+    }
+    foreach bit $bits {
+        if {$bit ni {0 1}} {
+            error "corrected code: decision '$bit' is not 0 or 1"
+        }
+    }
+    set total 0
+    foreach stage {1 2 3} {
+        lassign [dict get $coefficients $stage] low high
+        set j [expr {2 * ($stage - 1)}]
+        incr total [expr {[lindex $bits $j] * $low + [lindex $bits [expr {$j + 1}]] * $high}]
+    }
+    foreach stage {4 5 6} weight {32 16 8} {
+        set j [expr {2 * ($stage - 1)}]
+        incr total [expr {([lindex $bits $j] + [lindex $bits [expr {$j + 1}]]) * $weight}]
+    }
+    incr total [expr {4 * ([lindex $bits 12] + [lindex $bits 13] + [lindex $bits 14])}]
+    incr total [expr {-[lindex [dict get $coefficients 1] 2]}]
+    set code [expr {($total + 2) >> 2}]
+    expr {min(255, max(0, $code))}
+}
+
+# ------------------------------------------------------------------------------
+# real-number model
+# ------------------------------------------------------------------------------
+# Runs the model and the logic (model/bripipe_model_run.sv) in the run folder
+# with the plusargs given, and returns the codes of its record. The noise seed
+# is the mismatch sample's under signoff and 1 by hand.
+
+proc converter::model_codes {options name parameters args} {
+    variable root
+    set image [file join $root build model bripipe_model_run.vvp]
+    if {![file readable $image]} {
+        error "$image is missing; run make model-image"
+    }
+    set dir [dict get $options dir]
+    set codes [file join $dir $name.codes]
+    set log [file join $dir $name.log]
+    file delete -force $codes
+    set seed 1
+    if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
+        set seed $::env(SIGNOFF_SEED)
+    }
+    set status [catch {
+        exec vvp -n $image +parameters=$parameters +codes=$codes +seed=$seed {*}$args > $log 2>@1
+    } message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status || ![regexp {codes written} $text] || [regexp -line {^.*(FATAL|ERROR|Error).*$} $text]} {
+        error "model run $name failed ([string trim $message]); see $log"
+    }
+    return [measure::read_codes $codes]
+}
+
+# Coefficients as the model's run writes them after calibration, a dict as for
+# chain_bits.
+proc converter::model_coefficients {options name} {
+    set channel [open [file join [dict get $options dir] $name.log] r]
+    set text [read $channel]
+    close $channel
+    set coefficients [dict create]
+    foreach stage {1 2 3} {
+        if {![regexp -line "^stage${stage}_coefficients = (\\d+) (\\d+) (-?\\d+)\$" $text -> low high offset]} {
+            error "model run $name: no coefficients of stage $stage"
+        }
+        dict set coefficients $stage [list $low $high $offset]
+    }
+    return $coefficients
 }

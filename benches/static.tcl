@@ -6,6 +6,43 @@ source [file join [file dirname [info script]] converter.tcl]
 
 set options [converter::setup $argv]
 set vref [dict get $options vref]
+set dir [dict get $options dir]
+
+# ------------------------------------------------------------------------------
+# coefficients loaded through the chain
+# ------------------------------------------------------------------------------
+# Weights and offsets in quarter LSB, within three quarter LSB of their reset
+# values as calibration leaves them, and unlike the reset values in every
+# stage, so that a chain that failed to load shows in the codes.
+set loaded {
+    1 {255 258 -3}
+    2 {127 129  1}
+    3 { 64  63  0}
+}
+
+# The clock is held low while the chain shifts in at 200 MHz, the tester rate.
+# scan_update rises only once the clock runs: its synchroniser leaves reset
+# high, so a level already high at the first lclk edges is no rising edge and
+# loads nothing. It stays high for four periods, and the registers load at
+# the third rising edge, before the first measured sample's code is formed.
+set converter::hold 520e-9
+set scan [converter::scan_sources [converter::chain_bits $loaded] 25e-9 5e-9 \
+    [converter::time_of 1] [converter::time_of 5]]
+
+# ------------------------------------------------------------------------------
+# block runs for the model
+# ------------------------------------------------------------------------------
+# They run beside the transient, in their own process, and write
+# parameters.txt. By hand they get a folder of their own, since both processes
+# write a header and a .spiceinit there.
+if {[info exists ::env(SIGNOFF_HEADER)]} {
+    set blocks_dir $dir
+    set blocks_args {}
+} else {
+    set blocks_dir [file join $dir model]
+    set blocks_args [list --corner tt --dir $blocks_dir]
+}
+set blocks [open |[list tclsh [file join $converter::root benches blocks.tcl] {*}$blocks_args 2>@1] r]
 
 # ------------------------------------------------------------------------------
 # schedule, in periods
@@ -27,20 +64,25 @@ set schedule [concat [lrepeat $clean [lindex $levels 0]] $levels \
 
 dict set options stop [converter::time_of $stop]
 set body [dict create \
-    name      static \
-    options   [converter::options] \
-    vinp      [converter::pwl_text [converter::input_pwl $schedule 0 1 0.55]] \
-    vinn      [converter::pwl_text [converter::input_pwl $schedule 0 -1 0.55]] \
-    ripple    [converter::pwl_text [converter::ripple_pwl [converter::time_of [expr {$rippled - 2}]] [converter::time_of $stop]]] \
-    rst_n     "pwl(0 0 60n 0 60.5n {vddc})" \
-    cal_start "dc 0" \
-    stop      [converter::time_of $stop] \
-    save      "" \
-    extra     [converter::initial $options] \
-    writes    {}]
+    name        static \
+    options     [converter::options] \
+    vinp        [converter::pwl_text [converter::input_pwl $schedule 0 1 0.55]] \
+    vinn        [converter::pwl_text [converter::input_pwl $schedule 0 -1 0.55]] \
+    ripple      [converter::pwl_text [converter::ripple_pwl [converter::time_of [expr {$rippled - 2}]] [converter::time_of $stop]]] \
+    rst_n       "pwl(0 0 15n 0 15.5n {vddc})" \
+    cal_start   "dc 0" \
+    scan_clk    [dict get $scan scan_clk] \
+    scan_en     [dict get $scan scan_en] \
+    scan_in     [dict get $scan scan_in] \
+    scan_update [dict get $scan scan_update] \
+    record      [concat lclk_d [lmap name [converter::bus dec 0 14] {string cat $name _d}]] \
+    stop        [converter::time_of $stop] \
+    save        "" \
+    extra       [converter::initial $options] \
+    writes      {}]
 
 # ------------------------------------------------------------------------------
-# run and figures
+# transistor run
 # ------------------------------------------------------------------------------
 
 set deck [converter::deck $options "static: 16 DC inputs, clean and under supply ripple" $body]
@@ -55,21 +97,67 @@ for {set i 0} {$i < 16} {incr i} {
 set codes_clean [converter::codes $options $samples_clean]
 set codes_ripple [converter::codes $options $samples_ripple]
 
+# Redundancy correction only: the reset coefficients on the same decisions.
+# The logic's own codes must be those that the loaded coefficients give.
+set codes_raw {}
+foreach bits [converter::decisions $options $samples_clean] code $codes_clean {
+    lappend codes_raw [converter::corrected_code $bits]
+    set expected [converter::corrected_code $bits $loaded]
+    if {$code != $expected} {
+        error "code $code where the loaded coefficients give $expected: the chain did not load"
+    }
+}
+
 set shift 0
 foreach a $codes_clean b $codes_ripple {
     set shift [expr {max($shift, abs($a - $b))}]
 }
 
+# ------------------------------------------------------------------------------
+# model on the same inputs
+# ------------------------------------------------------------------------------
+
+set report [read $blocks]
+if {[catch {close $blocks} message]} {
+    error "block runs failed: $message\n$report"
+}
+set parameters [file join $blocks_dir parameters.txt]
+
+set channel [open [file join $dir loaded.coefficients] w]
+foreach stage {1 2 3} {
+    puts $channel "stage $stage [dict get $loaded $stage]"
+}
+close $channel
+set channel [open [file join $dir static.levels] w]
+foreach level $levels {
+    puts $channel [format %.9f [expr {$level / $vref}]]
+}
+close $channel
+set codes_model [converter::model_codes $options static_model $parameters \
+    +coefficients=[file join $dir loaded.coefficients] +levels=[file join $dir static.levels]]
+
+set model_error 0
+foreach a $codes_clean b $codes_model {
+    set model_error [expr {max($model_error, abs($a - $b))}]
+}
+
+# ------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------
+
 if {[dict get $options print]} {
-    puts "input (mV)   ideal   clean   ripple"
-    foreach code $converter::ideal level $levels a $codes_clean b $codes_ripple {
-        puts [format "%10.2f  %6d  %6d  %7d" [expr {1000 * $level}] $code $a $b]
+    puts "input (mV)   ideal     raw   clean   ripple   model"
+    foreach code $converter::ideal level $levels r $codes_raw a $codes_clean b $codes_ripple m $codes_model {
+        puts [format "%10.2f  %6d  %6d  %6d  %7d  %6d" [expr {1000 * $level}] $code $r $a $b $m]
     }
 }
+puts "codes raw: $codes_raw"
 puts "codes clean: $codes_clean"
 puts "codes ripple: $codes_ripple"
-converter::report raw_error_lsb [measure::endpoint_error $converter::ideal $codes_clean]
+puts "codes model: $codes_model"
+converter::report raw_error_lsb [measure::endpoint_error $converter::ideal $codes_raw]
 converter::report ripple_shift_lsb $shift %.0f
+converter::report model_error_lsb $model_error %.0f
 converter::report power_mw [converter::power $options $clean [expr {$clean + 16}]]
 converter::report run_minutes [dict get $usage minutes] %.1f
 converter::report cpu_minutes_per_us [converter::cpu_per_us $usage [dict get $options stop]] %.2f

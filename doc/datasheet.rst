@@ -171,8 +171,109 @@ The analog top ``bripipe`` has the ports below.
      - CMOS
      - logic clock, in phase with p1
 
-The logic ``bripipe_logic`` takes lclk, rst_n, cal_start and dec[14:0], and
-gives ctl[20:0], code[7:0] and cal_busy.
+The logic ``bripipe_logic`` (rtl/) has the ports below. It runs from lclk,
+except for the scan chain, which shifts on scan_clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - lclk
+     - in
+     - logic clock from the analog top, 20 MHz, both edges used
+   * - rst_n
+     - in
+     - asynchronous reset, active low: coefficients to their reset values,
+       chain and control register to zero
+   * - cal_start
+     - in
+     - a rising edge starts calibration
+   * - force1
+     - in
+     - forces stage 1's decision to the value in the control register
+       (Section 7), synchronised to lclk
+   * - scan_clk, scan_en, scan_in
+     - in
+     - scan chain clock (200 MHz at most), shift enable (low: capture),
+       serial data
+   * - scan_update
+     - in
+     - a rising edge loads the registers from the chain, synchronised to
+       lclk
+   * - dec[14:0]
+     - in
+     - decisions from the analog top
+   * - ctl[20:0]
+     - out
+     - calibration, force and dither controls to the analog top
+   * - code[7:0]
+     - out
+     - corrected code, five periods after its sample
+   * - cal_busy
+     - out
+     - high for the 36 calibration samples
+   * - scan_out
+     - out
+     - serial data, chain[0]
+
+3.1 Register map
+----------------
+
+One 95-bit chain covers the control register and every coefficient register.
+It shifts towards chain[0] on the rising edge of scan_clk while scan_en is
+high, so bit 0 is shifted out first and the first bit shifted in ends in
+chain[0] after 95 clocks. With scan_en low, a rising edge of scan_clk
+captures the registers into the chain. Weights are unsigned and offsets are
+two's complement, both in quarter LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain bits
+     - Register
+     - Reset value
+   * - 1:0
+     - control: force_lo (bit 0), force_hi (bit 1)
+     - 0
+   * - 11:2
+     - stage 1 weight_lo (W_lo,1)
+     - 256 (64 LSB)
+   * - 21:12
+     - stage 1 weight_hi (W_hi,1)
+     - 256
+   * - 32:22
+     - stage 1 offset (O_1)
+     - 0
+   * - 42:33
+     - stage 2 weight_lo
+     - 128 (32 LSB)
+   * - 52:43
+     - stage 2 weight_hi
+     - 128
+   * - 63:53
+     - stage 2 offset
+     - 0
+   * - 73:64
+     - stage 3 weight_lo
+     - 64 (16 LSB)
+   * - 83:74
+     - stage 3 weight_hi
+     - 64
+   * - 94:84
+     - stage 3 offset
+     - 0
+
+The chain is written and read under these rules, which the tester must keep:
+
+- scan_clk stops while scan_update is high, and capture is used only while
+  the converter is idle, since the registers are read across clock domains.
+- scan_update stays high for at least 4 lclk periods and low for at least 2
+  before its next rise. The registers load at the third rising edge of lclk
+  after scan_update rises.
+- An update is ignored while calibration runs and for 5 lclk periods after
+  cal_busy falls, while the last coefficients are still written.
 
 4. Characteristics
 ==================
@@ -465,3 +566,54 @@ four corners. A planted fault, one Cf unit joined to the Cs bottom-plate bus
 (tests/faults/mdac1_cf_unit_on_cs_bus.patch), must make LVS fail. In
 signoff/bripipe.toml mdac1 has its layout key, so every stage-1 row and both
 whole-converter benches simulate the extracted netlist.
+
+7. Production test
+==================
+
+A tester reaches the converter through cal_start, force1 and the scan chain
+of Section 3.1, while it drives the analog input with its own DC levels and
+reads code[7:0]. The clock runs throughout, and at least 1 us of running clock
+must pass after power-up or reset before the first step.
+
+1. Calibrate. Raise cal_start for one period. cal_busy rises and then falls
+   36 periods later. Wait 5 more periods before reading codes or using the
+   chain.
+2. Read back every coefficient. With scan_en low, give one scan_clk edge to
+   capture the registers. Then, with scan_en high, read scan_out (chain bit
+   0) and give a scan_clk edge, 95 times. Bit i of the image is the value read
+   before the i-th edge, counted from 0.
+3. Load coefficients. With scan_en high, shift the 95-bit image in, bit 0
+   first. Hold scan_en and scan_clk low, raise scan_update for at least 4
+   periods, then lower it. A second read-back shows the loaded image.
+4. Force stage 1. Load the control register (bits 1:0 of the image, with the
+   coefficients read back in step 2 around them) with one of the three
+   values below, raise force1 and apply a DC level. From the third period
+   after force1 rises, stage 1 amplifies every sample with the forced
+   decision, and the logic corrects the code with the same decision. Read
+   the codes, then repeat for the other values. force1 is ignored while
+   calibration runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - force_hi, force_lo
+     - DC levels for which the residue stays in range
+   * - -1
+     - 0, 0
+     - -7Vref/8 to -Vref/8 (differential, -437.5 to -62.5 mV)
+   * - 0
+     - 0, 1
+     - -3Vref/8 to +3Vref/8
+   * - +1
+     - 1, 1
+     - +Vref/8 to +7Vref/8
+
+The ranges keep stage 1's residue within +-7Vref/8, inside the range of the
+stages behind it. The combination force_hi = 1 with force_lo = 0 is not
+allowed. With a forced value, a level on the far side of a comparator
+threshold still converts to its own code, since the stages behind stage 1
+convert any residue within +-Vref.
+The code of each level is therefore the same for every value whose range
+holds the level, and a difference between values measures the DAC step and
+the weight of that segment of stage 1.

@@ -10,6 +10,7 @@ module bripipe_calibrate (
   input  logic [2:0][12:0]    backend,
   output logic [20:0]         ctl,
   output logic                cal_busy,
+  output logic                active,
   output logic [2:0]          write,
   output logic [9:0]          new_weight_lo,
   output logic [9:0]          new_weight_hi,
@@ -70,7 +71,8 @@ module bripipe_calibrate (
 
   // cal_busy covers the calibration samples only. Their last codes are still
   // collected for Latency - 1 periods after it falls, and a sample taken after
-  // it falls leaves the logic after the last coefficient write.
+  // it falls leaves the logic after the last coefficient write. active covers
+  // the whole run, from the edge that starts it to the last write.
 
   logic       running, running_next;
   logic [5:0] slot, slot_next;
@@ -83,6 +85,7 @@ module bripipe_calibrate (
   assign collect   = running && slot >= Latency - 1;
   assign collected = slot - 6'(Latency - 1);
   assign finish    = collect && collected == Slots - 1;
+  assign active    = start || running;
 
   always_comb begin
     running_next = start || (running && !finish);

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval measure {
-    namespace export endpoint_error gain_error_pct phase_margin settle_error window_mean supply_power_mw
+    namespace export endpoint_error gain_error_pct phase_margin settle_error window_mean supply_power_mw sndr_db
 }
 
 # ------------------------------------------------------------------------------
@@ -74,6 +74,82 @@ proc measure::gain_error_pct {ideal codes} {
         error "gain error: first and last inputs are equal"
     }
     expr {100.0 * (([lindex $codes end] - [lindex $codes 0]) / $span - 1.0)}
+}
+
+# ------------------------------------------------------------------------------
+# SNDR of a coherent tone
+# ------------------------------------------------------------------------------
+# The record holds a whole number of cycles, bin, of a sine. Its amplitude and
+# phase are the record's projections on the cosine and sine of that bin, and
+# its mean is taken out, so every other part of the record (noise, harmonics,
+# spurs) counts as error. Returns 10 log10 of signal over error power.
+
+proc measure::sndr_db {codes bin} {
+    numbers "SNDR, codes" $codes 16
+    set points [llength $codes]
+    if {![string is integer -strict $bin] || $bin <= 0 || 2 * $bin >= $points} {
+        error "SNDR: bin '$bin' is not between 0 and half of $points points"
+    }
+
+    set pi [expr {acos(-1.0)}]
+    set mean 0.0
+    foreach code $codes { set mean [expr {$mean + $code}] }
+    set mean [expr {$mean / $points}]
+
+    set in_phase 0.0
+    set quadrature 0.0
+    set n 0
+    foreach code $codes {
+        set angle [expr {2.0 * $pi * $bin * $n / $points}]
+        set in_phase [expr {$in_phase + ($code - $mean) * cos($angle)}]
+        set quadrature [expr {$quadrature + ($code - $mean) * sin($angle)}]
+        incr n
+    }
+    set in_phase [expr {2.0 * $in_phase / $points}]
+    set quadrature [expr {2.0 * $quadrature / $points}]
+
+    set error 0.0
+    set n 0
+    foreach code $codes {
+        set angle [expr {2.0 * $pi * $bin * $n / $points}]
+        set fit [expr {$mean + $in_phase * cos($angle) + $quadrature * sin($angle)}]
+        set error [expr {$error + ($code - $fit) ** 2}]
+        incr n
+    }
+    set signal [expr {0.5 * ($in_phase ** 2 + $quadrature ** 2)}]
+    set error [expr {$error / $points}]
+    if {$signal == 0} {
+        error "SNDR: the record holds no tone at bin $bin"
+    }
+    if {$error == 0} {
+        error "SNDR: the record has no error at all, so the SNDR is unbounded"
+    }
+    expr {10.0 * log10($signal / $error)}
+}
+
+# One code a line, as the model writes them. A line that is not a code from 0
+# to 255 stops the read.
+
+proc measure::read_codes {path} {
+    if {![file readable $path]} {
+        error "code file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set codes {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+        if {![string is integer -strict $line] || $line < 0 || $line > 255} {
+            error "$path: '$line' is not a code"
+        }
+        lappend codes $line
+    }
+    if {![llength $codes]} {
+        error "code file $path holds no code"
+    }
+    return $codes
 }
 
 # ------------------------------------------------------------------------------

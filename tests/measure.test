@@ -256,5 +256,85 @@ test read-short {a column that is not there fails} -body {
 } -returnCodes error -match glob -result {*no column 5*}
 
 set failed $tcltest::numTests(Failed)
+# ------------------------------------------------------------------------------
+# SNDR of a coherent tone
+# ------------------------------------------------------------------------------
+
+proc tone {points bin amplitude {phase 0.0} {offset 0.0}} {
+    set pi [expr {acos(-1.0)}]
+    set values {}
+    for {set n 0} {$n < $points} {incr n} {
+        lappend values [expr {$offset + $amplitude * sin(2.0 * $pi * $bin * $n / $points + $phase)}]
+    }
+    return $values
+}
+
+test sndr-spur {a spur one tenth of the tone is 20 dB down, whatever the phase and offset} -body {
+    set codes {}
+    foreach a [tone 1024 101 100.0 0.3 128.0] b [tone 1024 37 10.0 1.1] {
+        lappend codes [expr {$a + $b}]
+    }
+    near [measure::sndr_db $codes 101] 20.0 1e-6
+} -result 1
+
+test sndr-spur-half {a spur of half the size reads 6 dB better} -body {
+    set codes {}
+    foreach a [tone 1024 101 100.0] b [tone 1024 37 5.0] {
+        lappend codes [expr {$a + $b}]
+    }
+    near [measure::sndr_db $codes 101] 26.0206 1e-3
+} -result 1
+
+test sndr-ideal-eight-bits {a full-scale sine rounded to 8 bits gives about 49.9 dB} -body {
+    set codes {}
+    foreach value [tone 4096 2039 127.5 0.0 127.5] {
+        lappend codes [expr {min(255, max(0, round($value)))}]
+    }
+    set sndr [measure::sndr_db $codes 2039]
+    expr {$sndr > 49.5 && $sndr < 50.3}
+} -result 1
+
+test sndr-wrong-bin {a tone looked for in the wrong bin fails or reads far below} -body {
+    set codes {}
+    foreach a [tone 1024 101 100.0] b [tone 1024 37 10.0] {
+        lappend codes [expr {$a + $b}]
+    }
+    expr {[measure::sndr_db $codes 37] < -10}
+} -result 1
+
+test sndr-bad-bin {a bin at or above half the record fails} -body {
+    measure::sndr_db [tone 64 3 1.0] 32
+} -returnCodes error -match glob -result {*not between*}
+
+test sndr-short {a record too short fails} -body {
+    measure::sndr_db {1 2 3} 1
+} -returnCodes error -match glob -result {*at least*}
+
+test sndr-garbled {a record with a word that is not a number fails} -body {
+    set codes [tone 64 3 1.0]
+    lset codes 5 abc
+    measure::sndr_db $codes 3
+} -returnCodes error -match glob -result {*not a number*}
+
+test sndr-flat {a record with no tone fails} -body {
+    measure::sndr_db [lrepeat 64 7] 3
+} -returnCodes error -match glob -result {*no tone*}
+
+test read-codes {codes are read a line each, blank lines skipped} -body {
+    measure::read_codes [file join $cases codes.txt]
+} -result {12 200 37}
+
+test read-codes-missing {a missing code file fails} -body {
+    measure::read_codes [file join $cases no_such_codes.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+test read-codes-garbled {a line that is not a code fails} -body {
+    measure::read_codes [file join $cases codes_garbled.txt]
+} -returnCodes error -match glob -result {*not a code*}
+
+test read-codes-range {a code above 255 fails} -body {
+    measure::read_codes [file join $cases codes_range.txt]
+} -returnCodes error -match glob -result {*not a code*}
+
 cleanupTests
 exit [expr {$failed > 0}]

@@ -15,6 +15,11 @@
 vlclk  lclk      0 pulse(0 {vddc} 2n 0.5n 0.5n 24.5n 50n)
 vrst   rst_n     0 pwl(0 0 120n 0 120.5n {vddc})
 vcal   cal_start 0 pwl(0 0 610n 0 610.5n {vddc} 660n {vddc} 660.5n 0)
+vforce force1    0 0
+vsclk  scan_clk  0 0
+vsen   scan_en   0 0
+vsin   scan_in   0 0
+vsupd  scan_update 0 0
 
 vdec14 dec14 0 0
 vdec13 dec13 0 0
@@ -42,11 +47,11 @@ vdec0  dec0  0 {vddc}
 .model logic_out dac_bridge(out_low=0 out_high={vddc} out_undef={vddc/2} t_rise=100p t_fall=100p)
 .model logic_sim d_cosim(simulation="ivlng" sim_args=["build/logic/bripipe_logic.vvp"] delay=100p)
 
-alogic_in  [lclk rst_n cal_start dec14 dec13 dec12 dec11 dec10 dec9 dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 dec0]
-+          [lclk_d rst_n_d cal_start_d dec14_d dec13_d dec12_d dec11_d dec10_d dec9_d dec8_d dec7_d dec6_d dec5_d dec4_d dec3_d dec2_d dec1_d dec0_d] logic_in
+alogic_in  [lclk rst_n cal_start force1 scan_clk scan_en scan_in scan_update dec14 dec13 dec12 dec11 dec10 dec9 dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 dec0]
++          [lclk_d rst_n_d cal_start_d force1_d scan_clk_d scan_en_d scan_in_d scan_update_d dec14_d dec13_d dec12_d dec11_d dec10_d dec9_d dec8_d dec7_d dec6_d dec5_d dec4_d dec3_d dec2_d dec1_d dec0_d] logic_in
 
-alogic     [lclk_d rst_n_d cal_start_d dec14_d dec13_d dec12_d dec11_d dec10_d dec9_d dec8_d dec7_d dec6_d dec5_d dec4_d dec3_d dec2_d dec1_d dec0_d]
-+          [ctl20_d ctl19_d ctl18_d ctl17_d ctl16_d ctl15_d ctl14_d ctl13_d ctl12_d ctl11_d ctl10_d ctl9_d ctl8_d ctl7_d ctl6_d ctl5_d ctl4_d ctl3_d ctl2_d ctl1_d ctl0_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d cal_busy_d] logic_sim
+alogic     [lclk_d rst_n_d cal_start_d force1_d scan_clk_d scan_en_d scan_in_d scan_update_d dec14_d dec13_d dec12_d dec11_d dec10_d dec9_d dec8_d dec7_d dec6_d dec5_d dec4_d dec3_d dec2_d dec1_d dec0_d]
++          [ctl20_d ctl19_d ctl18_d ctl17_d ctl16_d ctl15_d ctl14_d ctl13_d ctl12_d ctl11_d ctl10_d ctl9_d ctl8_d ctl7_d ctl6_d ctl5_d ctl4_d ctl3_d ctl2_d ctl1_d ctl0_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d cal_busy_d scan_out_d] logic_sim
 
 alogic_out [ctl20_d ctl19_d ctl18_d ctl17_d ctl16_d ctl15_d ctl14_d ctl13_d ctl12_d ctl11_d ctl10_d ctl9_d ctl8_d ctl7_d ctl6_d ctl5_d ctl4_d ctl3_d ctl2_d ctl1_d ctl0_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d cal_busy_d]
 +          [ctl20 ctl19 ctl18 ctl17 ctl16 ctl15 ctl14 ctl13 ctl12 ctl11 ctl10 ctl9 ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 ctl0 code7 code6 code5 code4 code3 code2 code1 code0 cal_busy] logic_out
@@ -91,9 +96,11 @@ echo "dither_lag_ns = $&dither_lag_ns"
 
 * A line that fails to evaluate leaves the flag set.
 let failed = 1
-let failed = (code_value ne 185) + (abs(busy_periods - 55) gt 0.01) + (abs(dither_lag_ns) gt 0.05)
-let failed = failed + (abs(stage3_periods - 1) gt 0.01) + (abs(stage2_periods - 17.5) gt 0.01)
-let failed = failed + (abs(stage1_periods - 34) gt 0.01)
+* 36 calibration samples, 12 a stage; the dither starts three periods in,
+* when the flash takes the first of them.
+let failed = (code_value ne 185) + (abs(busy_periods - 36) gt 0.01) + (abs(dither_lag_ns - 150) gt 0.05)
+let failed = failed + (abs(stage3_periods - 1) gt 0.01) + (abs(stage2_periods - 12.5) gt 0.01)
+let failed = failed + (abs(stage1_periods - 24) gt 0.01)
 if failed ne 0
   echo "cosim_smoke: FAIL"
   quit 1

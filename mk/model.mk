@@ -1,0 +1,23 @@
+# ------------------------------------------------------------------------------
+# model.mk  real-number model of the converter
+# ------------------------------------------------------------------------------
+
+MODEL_SOURCES := model/bripipe_model.sv model/bripipe_model_run.sv
+MODEL_BUILD   := build/model
+
+.PHONY: model-image model
+
+# the model and the logic on one record, run by the model and static benches
+model-image: $(MODEL_BUILD)/bripipe_model_run.vvp
+
+$(MODEL_BUILD)/bripipe_model_run.vvp: $(MODEL_SOURCES) $(LOGIC_RTL)
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -s bripipe_model_run -o $@ $(MODEL_SOURCES) $(LOGIC_RTL)
+
+# the model bench at tt, by hand
+model: build
+	tclsh benches/model.tcl --corner tt --dir $(MODEL_BUILD)/tt
+
+# calibrated codes and SNDR over 200 mismatch draws, by hand (about 40 minutes)
+model-yield: model-image
+	tclsh scripts/model_yield.tcl | tee build/model/yield.log
