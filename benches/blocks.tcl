@@ -364,8 +364,8 @@ proc blocks::transfer_deck {options stage levels} {
 }
 
 # Settings of a stage as a flat list of x, lo, hi and residue, from the data
-# file. Stage 4 decides for itself, and a decision other than the planned one
-# fails the run, since its residue would be fitted to the wrong step.
+# file. Stage 4 decides for itself, so its rows take the decisions that its
+# comparators made, and the fit fails if they leave a step undetermined.
 proc blocks::read_transfer {path stage vref vddc} {
     variable warmup
     lassign [measure::read_columns $path {0 1 2 3 4}] times plus minus lo_levels hi_levels
@@ -383,11 +383,8 @@ proc blocks::read_transfer {path stage vref vddc} {
         set hi [expr {$decision > 0}]
         set residue [expr {([measure::value_at $times $plus $t] - [measure::value_at $times $minus $t]) / $vref}]
         if {$stage >= 4} {
-            set seen_lo [expr {[measure::value_at $times $lo_levels $t] > 0.5 * $vddc}]
-            set seen_hi [expr {[measure::value_at $times $hi_levels $t] > 0.5 * $vddc}]
-            if {$seen_lo != $lo || $seen_hi != $hi} {
-                error "stage $stage decided lo=$seen_lo hi=$seen_hi at x = $x, where lo=$lo hi=$hi was planned"
-            }
+            set lo [expr {[measure::value_at $times $lo_levels $t] > 0.5 * $vddc}]
+            set hi [expr {[measure::value_at $times $hi_levels $t] > 0.5 * $vddc}]
         }
         lappend rows $x $lo $hi $residue
     }

@@ -100,9 +100,13 @@ test transfer-read {residues are read at the read times and fitted} -body {
     fitted [blocks::fit_stage $rows]
 } -result {1.900000 0.020000 0.950000 1.050000}
 
-test transfer-decision {stage 4 deciding against the plan fails} -body {
-    blocks::read_transfer [file join $cases transfer_wrong_decision.data] 4 0.5 1.2
-} -returnCodes error -match glob -result {*decided lo=1 hi=0 at x = 0.45*}
+test transfer-decision {stage 4's rows take the decisions that it made} -body {
+    lrange [blocks::read_transfer [file join $cases transfer_wrong_decision.data] 4 0.5 1.2] 12 14
+} -result {0.45 1 0}
+
+test transfer-planned {a forced stage's rows take the planned decisions} -body {
+    lrange [blocks::read_transfer [file join $cases transfer_wrong_decision.data] 2 0.5 1.2] 12 14
+} -result {0.45 1 1}
 
 test transfer-forced {a forced stage does not check the comparators} -body {
     llength [blocks::read_transfer [file join $cases transfer_wrong_decision.data] 2 0.5 1.2]
