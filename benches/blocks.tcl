@@ -281,12 +281,15 @@ proc blocks::clock_source {} {
 # balanced (lp and ln at 0.53 and 0.55 V) for 2.5 ns with 45 mV across its
 # latch after a 0.5 ns step over the latch edge, and then resolved the wrong
 # way when the input moved. Gear at the same reltol resolved it in 0.2 ns.
-# Stages 1 to 3 take forced decisions, so their comparators do not matter.
+# At reltol=5e-3 the run of the planted stage-4 capacitor fault stopped at
+# ff_cold with a time step too small at 82 ns; 2e-3 runs through, for 13 s
+# more. Stages 1 to 3 take forced decisions, so their comparators do not
+# matter.
 proc blocks::transfer_options {stage} {
     if {$stage < 4} {
         return [converter::options]
     }
-    return "method=gear reltol=5e-3"
+    return "method=gear reltol=2e-3"
 }
 
 proc blocks::transfer_deck {options stage levels} {

@@ -145,11 +145,17 @@ foreach a $codes_clean b $codes_model {
 # figures
 # ------------------------------------------------------------------------------
 
+# input (mV), ideal, raw, clean, ripple and model codes, for the datasheet
+set table {}
+foreach code $converter::ideal level $levels r $codes_raw a $codes_clean b $codes_ripple m $codes_model {
+    lappend table [format "%10.2f  %6d  %6d  %6d  %7d  %6d" [expr {1000 * $level}] $code $r $a $b $m]
+}
+set channel [open [file join $dir static.codes] w]
+puts $channel [join $table "\n"]
+close $channel
 if {[dict get $options print]} {
     puts "input (mV)   ideal     raw   clean   ripple   model"
-    foreach code $converter::ideal level $levels r $codes_raw a $codes_clean b $codes_ripple m $codes_model {
-        puts [format "%10.2f  %6d  %6d  %6d  %7d  %6d" [expr {1000 * $level}] $code $r $a $b $m]
-    }
+    puts [join $table "\n"]
 }
 puts "codes raw: $codes_raw"
 puts "codes clean: $codes_clean"

@@ -617,3 +617,202 @@ convert any residue within +-Vref.
 The code of each level is therefore the same for every value whose range
 holds the level, and a difference between values measures the DAC step and
 the weight of that segment of stage 1.
+
+8. Real-number model
+====================
+
+model/bripipe_model.sv models the analog pipeline for the chip's simulations,
+and the logic of rtl/ runs around it unchanged, calibration included. Inputs
+and residues are in units of vref. Stage k takes its input x, decides and
+forms its residue as
+
+    lo = x > t_lo,k        hi = x > t_hi,k
+    r  = G_k (x + n_k) + O_k + S_lo,k (1 - lo) - S_hi,k hi
+
+where n_k is a Gaussian of the stage's sampled-noise rms from a seeded
+generator, and the residue is clipped at +-1.2. The flash compares the
+residue of stage 6 with t_i + (d - 1.5) S_d while the dither is enabled, d
+being the dither state. The calibration switches of stages 1 to 3 act as in
+the circuit: cal_en replaces the input by zero or, with inj_pos or inj_neg, by
++-S_lo,k / 2G_k, and force_en replaces the decisions in the residue, not in
+dec.
+
+The parameters come from transistor-level block runs at the corner that the
+bench runs at (benches/blocks.tcl). Each of stages 1 to 4 is run with its
+clock generator, bias cell and next stage for eight periods, two to start and
+six with chosen inputs and decisions, and G, O, S_lo and S_hi are fitted to
+the six residues by least squares. Stages 5 and 6 take stage 4's values.
+Both comparators of a stage and the three flash comparators are searched by
+bisection to 2 mV, the flash at each dither state. The noise is an estimate
+from .noise, since ngspice has no periodic noise analysis: the charge that the
+sampling network holds when the top plates open, plus the amplifier's output
+noise in the amplify phase referred back through G, integrated from 10 kHz to
+100 GHz. Stage 1 is the extracted cell under signoff. The block runs of one
+corner take about 3.5 CPU minutes.
+
+The parameters of the typical corner are listed below (make model, stage 1
+from its schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - G
+     - S_lo
+     - S_hi
+     - O
+     - t_lo
+     - t_hi
+     - noise (rms)
+   * - 1
+     - 1.9969
+     - 0.9985
+     - 0.9985
+     - 0.0000
+     - -0.244
+     - 0.248
+     - 0.00048 (0.24 mV)
+   * - 2
+     - 1.9970
+     - 0.9985
+     - 0.9985
+     - 0.0000
+     - -0.244
+     - 0.248
+     - 0.00064
+   * - 3
+     - 1.9958
+     - 0.9983
+     - 0.9982
+     - 0.0000
+     - -0.244
+     - 0.248
+     - 0.00083
+   * - 4 to 6
+     - 1.9961
+     - 0.9982
+     - 0.9982
+     - 0.0000
+     - -0.244
+     - 0.248
+     - 0.00083
+
+The flash thresholds are -0.520, +0.004 and +0.528 with a dither step of
+0.125.
+
+The model bench (``signoff run``, bench model) runs the block runs, then the
+model with calibration first and a coherent tone of 2039 cycles in 4096
+samples (9.956 MHz at 20 MS/s) at 0.98 of full scale, and prints the SNDR from
+a fit of the tone at its known frequency. `make model` runs it at the typical
+corner in about two minutes. The static bench runs the same block runs beside
+its transient and converts its 16 inputs in the model with the coefficients
+that it loads through the chain, and the largest difference between the
+model's codes and the transistors' is the model-agreement row.
+
+.. image:: model_spectrum.png
+   :width: 480px
+
+8.1 Mismatch draws
+------------------
+
+Three transistor samples cannot show yield, so `make model-yield` runs the
+model with calibration over 200 seeded mismatch draws. The spreads come from
+the block runs at the typical corner repeated with the PDK's mismatch models
+under eight seeds (stage 1 from its schematic). Each draw adds to the nominal
+parameters an independent Gaussian of each value's spread (gain, steps,
+offset and both thresholds of each stage, and the flash thresholds), and
+keeps the nominal noise. Each draw gives the SNDR of the tone above and the
+largest calibrated code error of the 16 DC inputs after an endpoint fit.
+
+The results of the run of 2026-12-21 on commit 4f386c0 (model, spreads from
+schematic block runs) are given below, failures included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 200 draws
+     - Limit
+     - Median
+     - 1 % or 99 %
+     - Worst
+     - Draws outside the limit
+   * - SNDR after calibration
+     - 46 dB
+     - 47.26 dB
+     - 45.77 dB (1 %)
+     - 45.52 dB
+     - 4 (2 %)
+   * - Calibrated code error, 16 DC inputs
+     - 1 LSB at tt
+     - 0.80 LSB
+     - 1.60 LSB (99 %)
+     - 1.73 LSB
+     - 43 (21.5 %)
+
+The spreads found, in units of vref (rms over the eight seeds), were about
+0.001 to 0.0025 for the gains and steps of every stage, 0.008 to 0.011 for
+the offsets, 0.015 to 0.022 for the comparator thresholds and 0.013 to 0.022
+for the flash thresholds. The model gives 48.9 dB with no mismatch, so the
+mismatch costs about 1.6 dB at the median. The calibrated codes of a fifth of
+the draws lie more than 1 LSB from their places, against the specification's
+1 LSB for calibrated codes in mismatch at tt, which the three transistor
+samples of CI meet (1.0 LSB worst). The draws are independent Gaussians, so
+they leave out correlations between parameters, and eight seeds give each
+spread to about a quarter of its value.
+
+9. Logic layout
+===============
+
+The logic ``bripipe_logic`` is placed and routed by the stock OpenROAD flow of
+the ihp-sg13g2 platform (flow/, `make flow`), from synthesis through detailed
+routing. The die is 380 x 380 um with the core 20 um inside it, and the 316
+flip-flops and about 2,450 other cells fill 36 % of the core after timing
+repair. The flow repairs setup and hold at the slow and fast corners of the
+cell library, and the finished layout is then timed at each corner on its
+own, with the flow's extracted parasitics and a derate of 0.95 early and 1.05
+late.
+
+The constraints are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - lclk
+     - 50 ns (20 MHz), both edges used
+   * - scan_clk
+     - 5 ns (200 MHz), the fastest tester rate
+   * - lclk and scan_clk
+     - asynchronous, no path between them is timed
+   * - Input and output delays
+     - 30 % of the port's clock period (15 ns on lclk, 1.5 ns on scan_clk)
+   * - dec of odd stages and flash
+     - counted from the falling edge of lclk
+   * - Clock uncertainty
+     - 0.2 ns setup, 0.05 ns hold
+
+The results of the CI run (Section 4) are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Worst path
+   * - Routing and antenna violations
+     - 0
+     - 0
+     -
+   * - Setup slack, slow and fast corners
+     - >= 0 ns
+     - 1.777 ns
+     - slow corner, scan_en into the chain
+   * - Hold slack, slow and fast corners
+     - >= 0 ns
+     - 0.135 ns
+     - fast corner, chain shift
+
+The flow took 13.5 minutes in the CI run, on two cores beside the
+whole-converter runs, and about 5 minutes alone.

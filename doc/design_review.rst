@@ -134,7 +134,8 @@ held for the plan.
      - The forced value is selected in the control register, applied with
        force1, and given to bripipe_correct as well; the logic bench checks
        all three values.
-     - not built yet (scan chain and force1), listed in signoff/pending
+     - logic_bench (the forced values on DC levels, code 153 with +1 among
+       them); the planted logic fault forces one period early
 
 3. Third review
 ===============
@@ -195,10 +196,11 @@ each was closed or stands in signoff/pending.
      - The supply-ripple row is met with the coefficients at their reset
        values, while the specification asks for coefficients loaded.
      - moderate
-     - None yet. The coefficients are loaded through the scan chain, which is
-       not built, so the case stands in signoff/pending as
-       ripple_coefficients.
-     - supply_ripple, with reset coefficients
+     - The static bench shifts a set of coefficients unlike the reset values
+       through the scan chain with the clock held, and fails unless the
+       logic's codes are those that the loaded set gives.
+     - supply_ripple and model_agreement, with the coefficients loaded
+       through the chain
    * - T6
      - After calibration at ss_cold the codes stepped by 15 instead of 16
        (11 to 237 for 8 to 248), a gain 6 % low that the endpoint fit hid.

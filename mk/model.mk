@@ -5,7 +5,7 @@
 MODEL_SOURCES := model/bripipe_model.sv model/bripipe_model_run.sv
 MODEL_BUILD   := build/model
 
-.PHONY: model-image model
+.PHONY: model-image model model-yield plots corner-table
 
 # the model and the logic on one record, run by the model and static benches
 model-image: $(MODEL_BUILD)/bripipe_model_run.vvp
@@ -21,3 +21,17 @@ model: build
 # calibrated codes and SNDR over 200 mismatch draws, by hand (about 40 minutes)
 model-yield: model-image
 	tclsh scripts/model_yield.tcl | tee build/model/yield.log
+
+# the datasheet's curves from recorded runs; name them on the command line
+STATIC_CODES ?= build/convert/tt/static.codes
+TONE_CODES   ?= build/model/tt/tone.codes
+SETTLE_DATA  ?= build/signoff/bripipe/spec/mdac1_settle/ff_cold/settle.txt
+
+plots:
+	tclsh scripts/plots.tcl $(STATIC_CODES) $(TONE_CODES) $(SETTLE_DATA)
+
+# every row at every corner, from the values.csv of a signoff run
+VALUES ?= build/signoff/bripipe/spec/values.csv
+RUN    ?= a signoff run
+corner-table:
+	tclsh scripts/corner_table.tcl $(VALUES) "$(RUN)" doc/results_by_corner.rst

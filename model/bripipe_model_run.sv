@@ -3,17 +3,6 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// Plusargs:
-//   +parameters=FILE    block-run parameters (bripipe_model load_parameters)
-//   +seed=N             noise seed, 1 if left out
-//   +coefficients=FILE  lines "stage k weight_lo weight_hi offset" in quarter
-//                       LSB, loaded through the scan chain before anything else
-//   +calibrate          on-chip calibration before the record
-//   +tone=N +bin=M      N samples of a sine of M cycles in N samples
-//   +amplitude=A        its amplitude in units of vref, 0.98 if left out
-//   +levels=FILE        one input a line, in units of vref, one sample each
-//   +codes=FILE         the codes of the record, one a line
-
 module bripipe_model_run;
 
   localparam real HalfPeriod = 25.0;
@@ -168,6 +157,9 @@ module bripipe_model_run;
   // run
   // ---------------------------------------------------------------------------
 
+  // +coefficients names lines "stage k weight_lo weight_hi offset" in
+  // quarter LSB, +levels one input a line in units of vref, and +tone=N with
+  // +bin=M a sine of M cycles in N samples.
   initial begin
     string parameters, coefficients, levels, output_path;
     int    seed, points, bin, file;

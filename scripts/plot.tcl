@@ -35,7 +35,7 @@ proc plot::lines {path title xlabel ylabel series {range ""}} {
     set height 400
     set left 70
     set right 20
-    set top 34
+    set top 46
     set bottom 50
 
     if {$range eq ""} {
@@ -71,7 +71,7 @@ proc plot::lines {path title xlabel ylabel series {range ""}} {
             [format "text %d,%.1f '%s'" 8 [expr {$y + 4}] [format %g $t]] "fill none"
     }
     lappend mvg "stroke none" "fill black" "font-size 14" \
-        [format "text %d,%d '%s'" $left 22 $title] "font-size 12" \
+        [format "text %d,%d '%s'" $left 18 $title] "font-size 12" \
         [format "text %d,%d '%s'" [expr {$left + $plot_w / 2 - 60}] [expr {$height - 12}] $xlabel] \
         [format "text %d,%d '%s'" 8 [expr {$top - 6}] $ylabel]
 
@@ -79,11 +79,19 @@ proc plot::lines {path title xlabel ylabel series {range ""}} {
     foreach s $series {
         lassign $s label xs ys style
         set colour [lindex $colours [expr {$index % [llength $colours]}]]
+        # A point within half a pixel of the last one kept adds nothing.
         set points {}
+        set last_x -1e9
+        set last_y -1e9
         foreach x $xs y $ys {
             if {$x < $x0 || $x > $x1} { continue }
             set y [expr {min($y1, max($y0, $y))}]
-            lappend points [format "%.1f,%.1f" [{*}$px $x $x0 $x1 $left $plot_w] [{*}$py $y $y0 $y1 $top $plot_h]]
+            set u [{*}$px $x $x0 $x1 $left $plot_w]
+            set v [{*}$py $y $y0 $y1 $top $plot_h]
+            if {abs($u - $last_x) < 0.5 && abs($v - $last_y) < 0.5} { continue }
+            lappend points [format "%.1f,%.1f" $u $v]
+            set last_x $u
+            set last_y $v
         }
         if {$style eq "points"} {
             lappend mvg "stroke none" "fill $colour"
@@ -101,12 +109,8 @@ proc plot::lines {path title xlabel ylabel series {range ""}} {
         incr index
     }
 
-    set script [file rootname $path].mvg
-    set channel [open $script w]
-    puts $channel [join $mvg "\n"]
-    close $channel
-    exec magick -size ${width}x$height xc:white -draw @$script -depth 8 -define png:compression-level=9 $path
-    file delete $script
+    exec magick -size ${width}x$height xc:white -draw [join $mvg "\n"] -depth 8 \
+        -define png:compression-level=9 $path
     return $path
 }
 

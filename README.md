@@ -19,6 +19,8 @@ them to form corrected codes.
              dec[14:0] (15 SR-latched decisions) --> bripipe_logic --> code[7:0]
              ctl[20:0] (calibration and dither controls) <-- align, correct, calibrate
  clk --> CLOCKGEN (p1, p1e, p2, p2e, lat1, lat2, lclk)          ibias --> BIAS
+ tester: cal_start, force1, scan_clk/scan_en/scan_in/scan_update --> bripipe_logic --> scan_out
+                                          (95-bit chain over the control and coefficient registers)
 ```
 
 Each stage is a bottom-plate-sampled flip-around MDAC on cap_cmim with a
@@ -103,8 +105,12 @@ against an aim of 80 minutes and a limit of 95.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog (with
 libvvp for d_cosim), Magic and Netgen (layout and its checks), KLayout (the
-layout's picture, whose script is Python because KLayout takes no Tcl), Tcl
-8.6, GNU make, and `signoff`, the project's sign-off command. The IHP SG13G2 PDK must lie under `$PDK_ROOT`.
+layout's picture, whose script is Python because KLayout takes no Tcl),
+OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's
+layout; CI takes /opt/orfs/flow where it is unset), Tcl 8.6, GNU make, and
+`signoff`, the project's sign-off command. The datasheet's curves are drawn
+by ImageMagick (`make plots`), which CI does not need. The IHP SG13G2 PDK must
+lie under `$PDK_ROOT`.
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off; any
 other verdict leaves the design open, with the open items in `signoff/pending`.
 
@@ -112,7 +118,9 @@ other verdict leaves the design open, with the open items in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up. The first runs the
 converter's main job, a whole-converter transient at the typical corner that
-prints the codes of the 16 DC test inputs:
+loads coefficients through the scan chain and prints the codes of the 16 DC
+test inputs, raw, corrected, under supply ripple and from the model (about 20
+minutes):
 
     make convert
 
@@ -128,6 +136,12 @@ CPU minutes). The results are recorded in Blocks at crossed corners, in doc/.
 
     make crossed
 
+The real-number model answers in minutes where a transistor run takes half
+an hour. `make model` runs the block runs at the typical corner, then the
+model with calibration on a tone near Nyquist, and prints its SNDR; `make
+model-yield` repeats the model over 200 mismatch draws (about 40 minutes),
+and `make flow` takes the logic through the OpenROAD flow.
+
 Longer runs that CI leaves out are make targets of their own. For example,
 `make stage3-cal CORNER=ss_cold RELTOL=1e-3` prints stage 3's calibration
 codes and weights as read through stages 4 to 6 and the flash, and
@@ -139,9 +153,11 @@ codes and weights as read through stages 4 to 6 and the flash, and
 |---|---|
 | spice/ | one subcircuit a file, the top included |
 | rtl/ | the logic, synthesisable SystemVerilog |
+| model/ | the real-number SystemVerilog model, and the testbench that runs it with the logic |
+| flow/ | the OpenROAD flow configuration, constraints and its one script |
 | layout/ | the Magic Tcl that draws stage 1's MDAC (`make layout`), and the script of its picture (`make layout-png`) |
 | benches/ | ngspice decks and the Tcl of the whole-converter benches |
-| scripts/ | Tcl measurements |
+| scripts/ | Tcl measurements, the model's mismatch draws and the datasheet's plots |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
 | corners/ | configurations run by hand, outside CI |
 | tests/ | unit tests, cases/ (inputs written here), fixtures/ (taken from elsewhere), faults/ (planted patches) |
