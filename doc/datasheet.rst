@@ -284,12 +284,15 @@ drawn (Section 6); every other block is simulated from its schematic.
 
 - "Extracted" figures simulate stage 1's layout, extracted by Magic with
   capacitance only, with the other blocks from their schematics. They come
-  from ``signoff run signoff/bripipe.toml`` in the CI run of 2026-12-20 on a
-  clean clone of commit f9f1952 ("CI run"), as do the figures of the blocks
-  that are not drawn, the comparator and stages 2 to 6. The CI run of commit
-  2280d05 the same day gave the same figures, except that three comparator
-  samples at ss_cold found no operating point
-  (doc/failures/comparator_clockgen_operating_point.md).
+  from ``signoff run signoff/bripipe.toml`` in the CI run of 2026-12-21 on a
+  clean clone of commit 4f386c0 ("CI run"), as do the figures of the blocks
+  that are not drawn, the comparator and stages 2 to 6, and those of the
+  model, the logic and its flow. That run ended in SIGNOFF FAIL because the
+  faults check did not take the two new planted faults as caught (both
+  benches voided the patched run instead of printing a failing figure,
+  Section 10); every spec item passed except the one on signoff/pending.
+  Its figures of every row that the CI run of commit f9f1952 (2026-12-20)
+  also gave are equal to that run's.
 - "Schematic" figures of stage 1 come from ``signoff sim
   signoff/bripipe.toml BENCH --corner CORNER`` of mdac1_settle, mdac1_loop
   (which then also broke the booster loops) and mdac1_cmfb at each corner,
@@ -297,7 +300,8 @@ drawn (Section 6); every other block is simulated from its schematic.
   schematic ("loop runs").
 
 Each figure is the worst over the corners that its row names, and the corner
-is given.
+is given. Every row at every corner and in each mismatch sample is listed in
+Section 4.2.
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +331,8 @@ is given.
      - 5 periods
      - CI run, static (each code read 5 periods after its sample)
    * - Largest code error, raw
-     - 16 DC inputs at code centres, endpoint fit
+     - 16 DC inputs at code centres, endpoint fit, reset coefficients on the
+       same decisions
      - 4 LSB
      -
      - 0 LSB (every corner)
@@ -363,11 +368,42 @@ is given.
      - -0.42 % (tt, ss_hot, ss_cold; 0 at ff_cold); -1.25 % in sample 1
      - CI run, calibrate
    * - Code change under supply ripple
-     - 50 mVpp, 3.1 MHz square on vdda
+     - 50 mVpp, 3.1 MHz square on vdda, coefficients loaded through the chain
      - 1 LSB
      -
-     - 0 LSB (every corner)
+     - 0 LSB (every corner); 1 LSB in mismatch sample 1, which no row judges
      - CI run, static
+   * - Model SNDR after calibration
+     - 9.956 MHz at 0.98 of full scale, 4096 points
+     - 46 dB (stretch 48)
+     -
+     - 48.80 dB (ss_cold); 48.88 (tt), 49.01 (ss_hot), 48.87 dB (ff_cold)
+     - CI run, model (model, from block runs with stage 1 extracted)
+   * - Model against transistor codes
+     - 16 DC inputs, same loaded coefficients
+     - 1 LSB
+     -
+     - 1 LSB (ss_cold); 0 at tt, ss_hot and ff_cold; 1 LSB in each mismatch
+       sample, which no row judges
+     - CI run, static
+   * - Logic bench
+     - failed checks
+     - 0
+     -
+     - 0
+     - CI run, logic (RTL around the model)
+   * - Outputs unknown after reset
+     -
+     - 0
+     -
+     - 0
+     - CI run, logic (RTL)
+   * - Logic layout: violations, setup and hold slack
+     - slow and fast corners, 5 % derate
+     - 0, >= 0 ns, >= 0 ns
+     -
+     - 0, 1.777 ns, 0.135 ns
+     - CI run, flow (Section 9)
    * - Analog and clock power
      - tt, 20 MS/s
      - 12 mW
@@ -441,6 +477,19 @@ yet and stands in signoff/pending as extracted_loop_gain. Its differential
 loop keeps 74.8 degrees at ss_cold, 0.2 degrees short of the stretch, which
 gates nothing (phase_margin_stretch_extracted in signoff/pending).
 
+The static codes of the 16 inputs at tt are plotted below, less their ideal
+codes: raw, with the loaded coefficients, and from the model with the same
+coefficients (make convert by hand on the tree of commit 4f386c0, stage 1 from
+its schematic, 2026-12-21). The raw codes are exact, and the loaded set moves
+ten codes up by one. Stage 1's residue in mdac1_settle at ff_cold follows
+(CI run, extracted).
+
+.. image:: static_transfer.png
+   :width: 480px
+
+.. image:: settling.png
+   :width: 480px
+
 4.1 Loop stability
 ------------------
 
@@ -504,6 +553,17 @@ loop at ss_cold. Settling gained as well. mdac1_settle gave 0.067 % at ss_hot
 and 0.025 % at ss_cold with the long mirrors, against 0.005 % and 0.013 % now
 (same deck, schematic, runs of 2026-12-20). The OTA gain at full swing fell by
 0.4 dB to 57.6 dB at ss_hot (make ota-gain, schematic, same day).
+
+4.2 Every row at every corner
+-----------------------------
+
+The table below gives each row's figure at each corner and in each mismatch
+sample at tt, as the CI run printed them (rows named as in
+signoff/bripipe.limits.toml and signoff/bripipe.toml). A statistic over 30
+samples is given as mean - 3 sigma to mean + 3 sigma, and the 30 comparator
+samples of each corner are not listed one by one.
+
+.. include:: results_by_corner.rst
 
 5. Timing
 =========
@@ -816,3 +876,40 @@ The results of the CI run (Section 4) are given below.
 
 The flow took 13.5 minutes in the CI run, on two cores beside the
 whole-converter runs, and about 5 minutes alone.
+
+10. Planted faults
+==================
+
+Each planted fault is a patch that signoff applies to a copy of the project,
+and the check named must then fail where it passes without the patch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Must fail
+   * - tests/faults/cmfb_refresh_swap.patch
+     - stage 1's CMFB refresh switches take vcm and vbn the wrong way round
+     - cm_startup (mdac1_cmfb)
+   * - tests/faults/mdac4_cs_a_half_unit.patch
+     - the Cs_a units of the stage-4 to 6 MDAC drawn at half their length
+     - model_sndr (the model, through stage 4's block run)
+   * - tests/faults/logic_forced_decision_early.patch
+     - the forced decision reaches the correction one period before stage 1's
+       controls
+     - logic_bench
+   * - tests/faults/mdac1_cf_unit_on_cs_bus.patch (signoff/mdac1.toml)
+     - one Cf unit of the drawn array joined to the Cs bottom-plate bus
+     - lvs
+
+In the CI run the two new faults were not taken as caught. The patched logic
+printed each failed check as an error line, which voids a run, so the bench
+gave no figure, and the patched stage-4 MDAC stopped the block run at ss_cold
+and ff_cold, so the model gave none there (at tt and ss_hot it gave 28.25 and
+27.65 dB). The logic bench now prints its misses as such, and stage 4's transfer
+fits the decisions that its comparators made and runs at reltol 2e-3. In
+``signoff run signoff/bripipe.toml --only faults`` on a clean clone of commit
+c1b83f7 (2026-12-21, stopped before its clean reruns of the stage-1 benches
+had ended), the patched logic gave 40 failures and the patched model 28.25
+(tt), 27.65 (ss_hot), 27.57 (ss_cold) and 28.25 dB (ff_cold).

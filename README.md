@@ -37,14 +37,16 @@ stage 1 in CI uses its layout, extracted by Magic with capacitance only; the
 other blocks are simulated from their schematics. Each figure comes from one
 of two runs:
 
-- CI run: the CI run of 2026-12-20 on a clean clone of commit f9f1952
-  (`signoff run signoff/bripipe.toml`, SIGNOFF OPEN, every failing item on
-  signoff/pending; signoff/mdac1.toml SIGNOFF PASS). It gives the Extracted
-  column, and in the Schematic column the figures of the blocks that are not
-  drawn (stages 2 to 6 and the comparator). The CI run of commit 2280d05,
-  the same day, gave the same figures for every stage-1 and whole-converter
-  row, and none for three comparator samples at ss_cold, which found no
-  operating point then (doc/failures/comparator_clockgen_operating_point.md).
+- CI run: the CI run of 2026-12-21 on a clean clone of commit 4f386c0
+  (`signoff run signoff/bripipe.toml`; signoff/mdac1.toml SIGNOFF PASS). It
+  gives the Extracted column, and in the Schematic column the figures of the
+  blocks that are not drawn (stages 2 to 6 and the comparator). Every spec
+  item passed except booster_phase_margin, which is on signoff/pending, but
+  the run ended in SIGNOFF FAIL: the faults check did not take the two new
+  planted faults as caught, because the patched benches gave no figure
+  instead of a failing one (datasheet, Section 10, gives the causes and the
+  fixes in the next commits). Every figure that the CI run of commit f9f1952
+  (2026-12-20) also gave was equal.
 - Loop runs: `signoff sim signoff/bripipe.toml BENCH --corner CORNER` of the
   stage-1 benches on 2026-12-20, on the tree of commit 55bd5ed, with stage 1
   from its schematic. They give the Schematic column of stage 1.
@@ -74,11 +76,13 @@ ss_hot, ss_cold and ff_cold.
 | calibrated codes, every corner | <= 2 LSB | | 0.6 LSB (tt, ss_hot, ss_cold; 0 at ff_cold) | met |
 | calibrated codes, 3 mismatch samples at tt | <= 1 LSB | | 1.0 LSB (sample 1) | met, no margin |
 | calibrated full-scale gain, every corner | within +-3 % (own row) | | -0.42 % (tt, ss_hot, ss_cold; 0 at ff_cold); -1.25 % in sample 1 | met |
-| code shift under 50 mVpp ripple | <= 1 LSB | | 0 LSB at every corner; 1 LSB in mismatch sample 1, which no row judges | met |
+| code shift under 50 mVpp ripple, coefficients loaded through the chain | <= 1 LSB | | 0 LSB at every corner; 1 LSB in mismatch sample 1, which no row judges | met |
 | analog and clock power | <= 12 mW | | 1.34 mW at tt (1.10 to 1.57 mW over the corners) | met |
-| model SNDR, model agreement | >= 46 dB, <= 1 LSB | | not built | pending |
-| logic bench, flow | 0 failures, no violations | | not built | pending |
-| outputs unknown after reset | 0 | | | met: 0, from the RTL simulation of the logic in the CI run (no circuit) |
+| model SNDR after calibration, tone near Nyquist | >= 46 dB (stretch 48) | | 48.80 dB (ss_cold), from block runs with stage 1 extracted | met, stretch met |
+| model codes against transistor codes, 16 inputs | <= 1 LSB | | 1 LSB (ss_cold), 0 at the other corners | met, no margin at ss_cold |
+| logic bench (RTL around the model) | 0 failures | | 0 | met |
+| outputs unknown after reset | 0 | | 0, from the RTL simulation of the logic | met |
+| logic layout: violations, setup and hold slack at slow and fast corners, 5 % derate | 0, >= 0 ns | | 0, 1.777 ns, 0.135 ns | met |
 
 The calibrated codes at tt, ss_hot and ss_cold are exact up to code 152 and
 one code low from 168 up (167 to 247), a step at stage 1's upper threshold.
@@ -88,18 +92,18 @@ under a quarter LSB, and even exact coefficients leave the rounding of the
 fractional weights, which can move a code centre by up to about 1.5 LSB
 (design review, third review, case T8).
 
-Simulation time. The static bench runs 45 periods (2.25 us) and the calibrate
-bench 66 (3.3 us). In the CI run, with the 14 whole-converter runs and the
-block benches sharing eight cores, a static run took 43.2 to 45.8 minutes and
-a calibrate run 54.4 to 56.0 minutes. The benches print ngspice's analysis
-time as cpu_minutes_per_us; it followed the elapsed time there, 19.1 to 20.2
-minutes per simulated microsecond for static and 16.4 to 16.9 for calibrate,
-with each run on about half a core. Run by hand at ff_cold with three or four
-runs on the eight cores, the calibrate deck took 8.6 and the static deck 9.1
-minutes per simulated microsecond (doc/failures/converter_clock_receiver_nan.md).
-The whole of .ci/run took 83 min 37 s on eight cores in the CI run (79 min
-52 s for commit 2280d05, whose three failing comparator samples ended early),
-against an aim of 80 minutes and a limit of 95.
+Simulation time. The static bench holds the clock for 520 ns while the chain
+shifts in, then runs 45 periods (2.775 us in all), with its block runs for the
+model beside it in a second process; the calibrate bench runs 66 periods
+(3.3 us). In the CI run, with the 14 whole-converter runs, the block and model
+benches and the flow sharing eight cores, a static run took 56.1 to 58.1
+minutes and a calibrate run 63.9 to 65.7 minutes, at 20.1 to 20.8 and 19.2 to
+19.8 elapsed minutes per simulated microsecond. By hand at tt, alone with two
+other jobs, the static bench took 19.7 minutes. The spec group took 5074 s
+(4364 s in the CI run of commit f9f1952), and the whole of .ci/run 96 min
+44 s on eight cores, against an aim of 95 minutes and a limit of 120. Two of
+the eight cores also ran `make model-yield` for the first hour of that run,
+so it overstates the time by a few minutes.
 
 ## Tools
 
