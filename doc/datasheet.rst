@@ -285,14 +285,12 @@ drawn (Section 6); every other block is simulated from its schematic.
 - "Extracted" figures simulate stage 1's layout, extracted by Magic with
   capacitance only, with the other blocks from their schematics. They come
   from ``signoff run signoff/bripipe.toml`` in the CI run of 2026-12-21 on a
-  clean clone of commit 4f386c0 ("CI run"), as do the figures of the blocks
-  that are not drawn, the comparator and stages 2 to 6, and those of the
-  model, the logic and its flow. That run ended in SIGNOFF FAIL because the
-  faults check did not take the two new planted faults as caught (both
-  benches voided the patched run instead of printing a failing figure,
-  Section 10); every spec item passed except the one on signoff/pending.
-  Its figures of every row that the CI run of commit f9f1952 (2026-12-20)
-  also gave are equal to that run's.
+  clean clone of commit 89b7545 ("CI run", SIGNOFF OPEN, every spec item
+  passed but the one on signoff/pending, the planted faults caught), as do
+  the figures of the blocks that are not drawn, the comparator and stages 2
+  to 6, and those of the model, the logic and its flow. The CI run of commit
+  4f386c0 the same day gave the same figures, and is the source of the table
+  in Section 4.2 and of the settling and spectrum plots.
 - "Schematic" figures of stage 1 come from ``signoff sim
   signoff/bripipe.toml BENCH --corner CORNER`` of mdac1_settle, mdac1_loop
   (which then also broke the booster loops) and mdac1_cmfb at each corner,
@@ -767,7 +765,12 @@ a fit of the tone at its known frequency. `make model` runs it at the typical
 corner in about two minutes. The static bench runs the same block runs beside
 its transient and converts its 16 inputs in the model with the coefficients
 that it loads through the chain, and the largest difference between the
-model's codes and the transistors' is the model-agreement row.
+model's codes and the transistors' is the model-agreement row. In a mismatch
+sample the block runs take the sample's seed but instantiate other devices
+than the whole converter, so they draw a mismatch of their own, and the
+model and the transistors of one sample do not share a draw. The agreement
+row is judged at the four corners, and the samples' figures (1 LSB in each
+of the three in the CI run) are printed only.
 
 .. image:: model_spectrum.png
    :width: 480px
@@ -874,8 +877,8 @@ The results of the CI run (Section 4) are given below.
      - 0.135 ns
      - fast corner, chain shift
 
-The flow took 13.5 minutes in the CI run, on two cores beside the
-whole-converter runs, and about 5 minutes alone.
+The flow took 11.2 minutes in the CI run (13.5 in that of commit 4f386c0),
+on two cores beside the whole-converter runs, and about 5 minutes alone.
 
 10. Planted faults
 ==================
@@ -903,7 +906,7 @@ and the check named must then fail where it passes without the patch.
      - one Cf unit of the drawn array joined to the Cs bottom-plate bus
      - lvs
 
-In the CI run the two new faults were not taken as caught. The patched logic
+In the CI run of commit 4f386c0 the two new faults were not taken as caught. The patched logic
 printed each failed check as an error line, which voids a run, so the bench
 gave no figure, and the patched stage-4 MDAC stopped the block run at ss_cold
 and ff_cold, so the model gave none there (at tt and ss_hot it gave 28.25 and
@@ -912,4 +915,5 @@ fits the decisions that its comparators made and runs at reltol 2e-3. In
 ``signoff run signoff/bripipe.toml --only faults`` on a clean clone of commit
 c1b83f7 (2026-12-21, stopped before its clean reruns of the stage-1 benches
 had ended), the patched logic gave 40 failures and the patched model 28.25
-(tt), 27.65 (ss_hot), 27.57 (ss_cold) and 28.25 dB (ff_cold).
+(tt), 27.65 (ss_hot), 27.57 (ss_cold) and 28.25 dB (ff_cold). In the CI run
+all three faults of signoff/bripipe.toml were caught.

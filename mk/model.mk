@@ -20,7 +20,7 @@ model: build
 
 # calibrated codes and SNDR over 200 mismatch draws, by hand (about 40 minutes)
 model-yield: model-image
-	tclsh scripts/model_yield.tcl | tee build/model/yield.log
+	set -o pipefail; tclsh scripts/model_yield.tcl | tee build/model/yield.log
 
 # the datasheet's curves from recorded runs; name them on the command line
 STATIC_CODES ?= build/convert/tt/static.codes

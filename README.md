@@ -37,16 +37,15 @@ stage 1 in CI uses its layout, extracted by Magic with capacitance only; the
 other blocks are simulated from their schematics. Each figure comes from one
 of two runs:
 
-- CI run: the CI run of 2026-12-21 on a clean clone of commit 4f386c0
-  (`signoff run signoff/bripipe.toml`; signoff/mdac1.toml SIGNOFF PASS). It
-  gives the Extracted column, and in the Schematic column the figures of the
-  blocks that are not drawn (stages 2 to 6 and the comparator). Every spec
-  item passed except booster_phase_margin, which is on signoff/pending, but
-  the run ended in SIGNOFF FAIL: the faults check did not take the two new
-  planted faults as caught, because the patched benches gave no figure
-  instead of a failing one (datasheet, Section 10, gives the causes and the
-  fixes in the next commits). Every figure that the CI run of commit f9f1952
-  (2026-12-20) also gave was equal.
+- CI run: the CI run of 2026-12-21 on a clean clone of commit 89b7545
+  (`signoff run signoff/bripipe.toml`, SIGNOFF OPEN, 35 of 36 spec items
+  passed and the one left, booster_phase_margin, on signoff/pending; the
+  three planted faults caught; signoff/mdac1.toml SIGNOFF PASS). It gives the
+  Extracted column, and in the Schematic column the figures of the blocks that
+  are not drawn (stages 2 to 6 and the comparator). The CI run of commit
+  4f386c0 earlier that day gave the same figures, and ended in SIGNOFF FAIL
+  because neither new planted fault then gave a failing figure (datasheet,
+  Section 10).
 - Loop runs: `signoff sim signoff/bripipe.toml BENCH --corner CORNER` of the
   stage-1 benches on 2026-12-20, on the tree of commit 55bd5ed, with stage 1
   from its schematic. They give the Schematic column of stage 1.
@@ -96,14 +95,12 @@ Simulation time. The static bench holds the clock for 520 ns while the chain
 shifts in, then runs 45 periods (2.775 us in all), with its block runs for the
 model beside it in a second process; the calibrate bench runs 66 periods
 (3.3 us). In the CI run, with the 14 whole-converter runs, the block and model
-benches and the flow sharing eight cores, a static run took 56.1 to 58.1
-minutes and a calibrate run 63.9 to 65.7 minutes, at 20.1 to 20.8 and 19.2 to
-19.8 elapsed minutes per simulated microsecond. By hand at tt, alone with two
-other jobs, the static bench took 19.7 minutes. The spec group took 5074 s
-(4364 s in the CI run of commit f9f1952), and the whole of .ci/run 96 min
-44 s on eight cores, against an aim of 95 minutes and a limit of 120. Two of
-the eight cores also ran `make model-yield` for the first hour of that run,
-so it overstates the time by a few minutes.
+benches and the flow sharing eight cores, a static run took 47.4 to 50.9
+minutes and a calibrate run 55.4 to 57.2 minutes. By hand at tt, alone with
+two other jobs, the static bench took 19.7 minutes. The spec group took
+4340 s, and the whole of .ci/run 85 min 09 s on eight cores, against an aim
+of 95 minutes and a limit of 120. (The CI run of commit 4f386c0 took 96 min
+44 s, with `make model-yield` on two of the cores for its first hour.)
 
 ## Tools
 
