@@ -134,10 +134,15 @@ proc converter::ripple_pwl {from to} {
     return $points
 }
 
-proc converter::pwl_text {points} {
+# With a scale, such as vddc, each level is written as a fraction of it.
+proc converter::pwl_text {points {scale ""}} {
     set words {}
     foreach {t v} $points {
-        lappend words [format "%.6g %.6g" $t $v]
+        if {$scale eq ""} {
+            lappend words [format "%.6g %.6g" $t $v]
+        } else {
+            lappend words [format "%.6g {%g*%s}" $t $v $scale]
+        }
     }
     return "pwl([join $words { }])"
 }
@@ -544,21 +549,14 @@ proc converter::scan_sources {bits from scan_period update_rise update_fall} {
     if {$update_rise < $done || $update_fall <= $update_rise} {
         error "scan: update must rise after the shift, at [format %.6g $done] s, and then fall"
     }
-    set to_vddc {points {
-        set words {}
-        foreach {time value} $points {
-            lappend words [format "%.6g {%g*vddc}" $time $value]
-        }
-        return "pwl([join $words { }])"
-    }}
     set enable [list 0 0 [expr {$from - $edge}] 0 $from 1 $t 1 [expr {$t + $edge}] 0]
     set update [list 0 0 $update_rise 0 [expr {$update_rise + $edge}] 1 $update_fall 1 \
         [expr {$update_fall + $edge}] 0]
     dict create \
-        scan_clk    [apply $to_vddc $clock] \
-        scan_in     [apply $to_vddc $data] \
-        scan_en     [apply $to_vddc $enable] \
-        scan_update [apply $to_vddc $update]
+        scan_clk    [pwl_text $clock vddc] \
+        scan_in     [pwl_text $data vddc] \
+        scan_en     [pwl_text $enable vddc] \
+        scan_update [pwl_text $update vddc]
 }
 
 # ------------------------------------------------------------------------------

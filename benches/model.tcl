@@ -42,5 +42,6 @@ close $channel
 foreach stage {1 2 3} {
     puts "stage $stage coefficients (quarter LSB): [dict get $coefficients $stage]"
 }
-converter::report sndr_db [measure::sndr_db $codes $bin] %.2f
-converter::report enob_bits [expr {([measure::sndr_db $codes $bin] - 1.76) / 6.02}] %.2f
+set sndr [measure::sndr_db $codes $bin]
+converter::report sndr_db $sndr %.2f
+converter::report enob_bits [expr {($sndr - 1.76) / 6.02}] %.2f
