@@ -457,7 +457,7 @@ Section 4.2.
      - 9.5 mV (ss_cold)
      - loop runs; CI run, mdac1_cmfb
    * - Comparator threshold error
-     - mean +- 3 sigma, 30 mismatch samples
+     - mean +- 3 sigma, 30 mismatch samples, input held near each threshold
      - +-70 mV
      - -50.3 to +38.6 mV (low threshold, ss_cold); high threshold -27.3 (ss_cold) to +28.0 mV (ss_hot)
      -
@@ -468,6 +468,10 @@ Section 4.2.
      - 0.42 ns (mean of the 30 samples)
      -
      - CI run, comparator
+
+Right after a full-scale sample on the far side of its threshold, the high
+comparator's threshold lies higher, which the threshold figures above do not
+include.
 
 The extracted stage 1 settles to 0.034 % where its schematic settles to
 0.013 %, and its DC loop gain is 7 dB lower; the lower gain is not explained
@@ -670,11 +674,12 @@ must pass after power-up or reset before the first step.
 The ranges keep stage 1's residue within +-7Vref/8, inside the range of the
 stages behind it. The combination force_hi = 1 with force_lo = 0 is not
 allowed. With a forced value, a level on the far side of a comparator
-threshold still converts to its own code, since the stages behind stage 1
-convert any residue within +-Vref.
-The code of each level is therefore the same for every value whose range
-holds the level, and a difference between values measures the DAC step and
-the weight of that segment of stage 1.
+threshold still converts, since the stages behind stage 1 convert any residue
+within +-Vref. The codes of one level under different values agree only up to
+rounding, because the weights are held to a quarter LSB and the stages behind
+stage 1 quantise a residue that moves with the value. They can differ by one
+code in a good part, and only a larger difference measures an error in the
+DAC step or in the weight of that segment of stage 1.
 
 8. Real-number model
 ====================

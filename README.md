@@ -68,7 +68,7 @@ ss_hot, ss_cold and ff_cold.
 | loop bias shift, stage 1 | <= 1 mV (own row) | | 0.12 mV (ss_hot) | met |
 | common mode 1 us after a rail start | <= 20 mV | 8.5 mV (ss_cold) | 9.5 mV (ss_cold) | met |
 | loops of stages 2 to 6: differential, common mode, boosters | >= 60 deg (own rows) | 76.3, 92.0 and 66.6 deg | (not drawn) | met |
-| comparator thresholds, mean +- 3 sigma of 30 mismatch samples | +-70 mV | high -27.3 (ss_cold) to +28.0 mV (ss_hot), low -50.3 (ss_cold) to +38.6 mV | (not drawn) | met |
+| comparator thresholds, mean +- 3 sigma of 30 mismatch samples, input held near each threshold | +-70 mV | high -27.3 (ss_cold) to +28.0 mV (ss_hot), low -50.3 (ss_cold) to +38.6 mV | (not drawn) | met |
 | raw codes, endpoint fit | <= 4 LSB | | 0 LSB at every corner | met |
 | raw codes, 3 mismatch samples at tt | <= 4 LSB | | 0.87 LSB (samples 1 and 3) | met |
 | calibrated codes at tt | <= 1 LSB | | 0.6 LSB | met |
