@@ -37,15 +37,33 @@ unit:
 	tclsh tests/calibrate_stage3.test
 	tclsh tests/plot.test
 
-# Every configuration runs whole, and the pending list is printed whatever the
-# verdicts, before the status is passed on. signoff takes more workers than the
-# machine has cores, so the fourteen whole-converter runs start together
-# instead of in two waves that leave cores idle.
+# The tests, side by side with each one's output kept together, and every
+# configuration run whole all start at once. The tests' make is called by name,
+# not as $(MAKE), so that `make -n test` starts no sign-off. The first configuration prints as
+# it goes; the tests and the other configurations print when it ends. The
+# pending list is printed whatever the verdicts, before the status is passed
+# on. signoff takes more workers than the machine has cores, so the fourteen
+# whole-converter runs start together instead of in two waves that leave cores
+# idle.
 SIGNOFF_JOBS := 16
+TESTS        := unit test-logic test-comparator test-mdac test-blocks test-flow
+FIRST        := $(firstword $(CONFIGS))
+OTHERS       := $(wordlist 2,$(words $(CONFIGS)),$(CONFIGS))
 
-test: build unit test-logic test-comparator test-mdac test-blocks test-flow
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
+test: build
+	@status=0; \
+	( make --no-print-directory -j 8 -O $(TESTS) > build/tests.log 2>&1; \
+	  echo $$? > build/tests.status ) & \
+	for config in $(OTHERS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff-$$name.log 2>&1; \
+	      echo $$? > build/signoff-$$name.status ) & \
+	done; \
+	signoff run $(FIRST) -j $(SIGNOFF_JOBS) || status=1; \
+	wait; \
+	for name in tests $(patsubst signoff/%.toml,signoff-%,$(OTHERS)); do \
+	    cat build/$$name.log; \
+	    test "$$(cat build/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status

@@ -33,7 +33,7 @@ set schedule [concat [lrepeat $inputs 0.0] $levels]
 dict set options stop [converter::time_of $stop]
 set body [dict create \
     name      calibrate \
-    options   [converter::options] \
+    options   [converter::transient_options] \
     vinp      [converter::pwl_text [converter::input_pwl $schedule 0 1 0.55]] \
     vinn      [converter::pwl_text [converter::input_pwl $schedule 0 -1 0.55]] \
     ripple    "dc 0" \

@@ -164,6 +164,13 @@ proc converter::options {{reltol 5e-3}} {
     return "method=trap reltol=$reltol xmu=0.4"
 }
 
+# KLU in place of Sparse 1.3 took 8 % off 10 periods at tt, with the same time
+# steps and iterations. chgtol=1e-13 saved more but moved the calibrated codes
+# (doc/failures/ci_time_slow_host.md). The block runs keep the options above.
+proc converter::transient_options {} {
+    return "[options] klu"
+}
+
 # The transient starts from initial conditions, not from an operating point:
 # the operating point of the whole converter, with its latches and flip-flops,
 # failed to converge at ss_cold (doc/failures/converter_operating_point.md).

@@ -2,12 +2,13 @@
 * ------------------------------------------------------------------------------
 * mdac1_cmfb.sp  stage-1 output common mode after a start at a rail
 * ------------------------------------------------------------------------------
-* Two runs with the clocks running and full-scale residues of alternating
-* sign. The first starts with both outputs at vdda and the CMFB control node
-* at vss, the second the other way round; both are self-consistent railed
-* states. The first sampling phase is 1 ns longer, so 1 us falls at the end
-* of an amplify phase, where the common mode is also sampled every period.
-* The waveform is resampled every 0.5 ns, so index 2000 is 1 us.
+* One run with the clocks running and full-scale residues of alternating
+* sign. With high_start = 1 it starts with both outputs at vdda and the CMFB
+* control node at vss, with 0 the other way round; both are self-consistent
+* railed states. benches/mdac1_cmfb.tcl runs both starts side by side and
+* takes the worse. The first sampling phase is 1 ns longer, so 1 us falls at
+* the end of an amplify phase, where the common mode is also sampled every
+* period. The waveform is resampled every 0.5 ns, so index 2000 is 1 us.
 
 * reltol is relaxed to 1e-3 and the step limit raised to 0.5 ns, which moves
 * the figure by less than 0.1 mV and cuts the run time to a third.
@@ -268,43 +269,20 @@ xk3n  cmpn vcm cap_cmim w=4u l=4u
 set num_threads=1
 set norefvalue
 save v(outp) v(outn)
-let worst_error = 0
-let worst_periods = 0
-let worst_final = 0
-let start = 1
-while start >= 0
-  if start = 0
-    alterparam high_start = 0
-    reset
+tran 0.5n 1000n 0 500p
+linearize v(outp) v(outn)
+let vc = (v(outp)+v(outn))/2
+let cm_1us = vc[2000]
+let settled = 0
+let k = 0
+while k < 20
+  let cm_k = vc[100*k + 100]
+  if abs(cm_k - 0.55) > 0.02
+    let settled = k + 1
   end
-  tran 0.5n 1000n 0 500p
-  linearize v(outp) v(outn)
-  let vc = (v(outp)+v(outn))/2
-  let cm_1us = vc[2000]
-  let error = abs(cm_1us - 0.55)
-  let settled = 0
-  let k = 0
-  while k < 20
-    let cm_k = vc[100*k + 100]
-    if abs(cm_k - 0.55) > 0.02
-      let settled = k + 1
-    end
-    let k = k + 1
-  end
-  if error > worst_error
-    let worst_error = error
-    let worst_final = cm_1us
-  end
-  if settled > worst_periods
-    let worst_periods = settled
-  end
-  echo "start $&start: cm at 1 us $&cm_1us V, settled after $&settled periods"
-  let start = start - 1
+  let k = k + 1
 end
-let cm_error = 1000*worst_error
-let cm_final = 1000*worst_final
-echo "cm_error_mv = $&cm_error"
-echo "cm_settle_periods = $&worst_periods"
-echo "cm_final_mv = $&cm_final"
+echo "cm_1us_v = $&cm_1us"
+echo "settle_periods = $&settled"
 .endc
 .end

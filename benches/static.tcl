@@ -30,6 +30,15 @@ set scan [converter::scan_sources [converter::chain_bits $loaded] 25e-9 5e-9 \
     [converter::time_of 1] [converter::time_of 5]]
 
 # ------------------------------------------------------------------------------
+# mismatch samples
+# ------------------------------------------------------------------------------
+# A mismatch sample is judged on its raw codes alone, so it converts the 16
+# inputs once, clean. Ripple, power and the model agreement are rows at the
+# four corners, and the block runs of a sample draw a mismatch of their own,
+# unlike the whole converter's, so the model would not share its draw.
+set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
+
+# ------------------------------------------------------------------------------
 # block runs for the model
 # ------------------------------------------------------------------------------
 # They run beside the transient, in their own process, and write
@@ -42,7 +51,9 @@ if {[info exists ::env(SIGNOFF_HEADER)]} {
     set blocks_dir [file join $dir model]
     set blocks_args [list --corner tt --dir $blocks_dir]
 }
-set blocks [open |[list tclsh [file join $converter::root benches blocks.tcl] {*}$blocks_args 2>@1] r]
+if {!$sample} {
+    set blocks [open |[list tclsh [file join $converter::root benches blocks.tcl] {*}$blocks_args 2>@1] r]
+}
 
 # ------------------------------------------------------------------------------
 # schedule, in periods
@@ -54,6 +65,9 @@ set blocks [open |[list tclsh [file join $converter::root benches blocks.tcl] {*
 set clean   6
 set rippled 24
 set stop   [expr {$rippled + 16 + $converter::latency}]
+if {$sample} {
+    set stop [expr {$clean + 16 + $converter::latency}]
+}
 
 set levels {}
 foreach code $converter::ideal {
@@ -61,14 +75,18 @@ foreach code $converter::ideal {
 }
 set schedule [concat [lrepeat $clean [lindex $levels 0]] $levels \
     [lrepeat [expr {$rippled - $clean - 16}] [lindex $levels end]] $levels]
+set ripple "dc 0"
+if {!$sample} {
+    set ripple [converter::pwl_text [converter::ripple_pwl [converter::time_of [expr {$rippled - 2}]] [converter::time_of $stop]]]
+}
 
 dict set options stop [converter::time_of $stop]
 set body [dict create \
     name        static \
-    options     [converter::options] \
+    options     [converter::transient_options] \
     vinp        [converter::pwl_text [converter::input_pwl $schedule 0 1 0.55]] \
     vinn        [converter::pwl_text [converter::input_pwl $schedule 0 -1 0.55]] \
-    ripple      [converter::pwl_text [converter::ripple_pwl [converter::time_of [expr {$rippled - 2}]] [converter::time_of $stop]]] \
+    ripple      $ripple \
     rst_n       "pwl(0 0 15n 0 15.5n {vddc})" \
     cal_start   "dc 0" \
     scan_clk    [dict get $scan scan_clk] \
@@ -85,7 +103,11 @@ set body [dict create \
 # transistor run
 # ------------------------------------------------------------------------------
 
-set deck [converter::deck $options "static: 16 DC inputs, clean and under supply ripple" $body]
+set title "static: 16 DC inputs, clean and under supply ripple"
+if {$sample} {
+    set title "static: 16 DC inputs, clean"
+}
+set deck [converter::deck $options $title $body]
 set usage [converter::run $options $deck]
 
 set samples_clean {}
@@ -95,7 +117,6 @@ for {set i 0} {$i < 16} {incr i} {
     lappend samples_ripple [expr {$rippled + $i}]
 }
 set codes_clean [converter::codes $options $samples_clean]
-set codes_ripple [converter::codes $options $samples_ripple]
 
 # Redundancy correction only: the reset coefficients on the same decisions.
 # The logic's own codes must be those that the loaded coefficients give.
@@ -108,6 +129,16 @@ foreach bits [converter::decisions $options $samples_clean] code $codes_clean {
     }
 }
 
+if {$sample} {
+    puts "codes raw: $codes_raw"
+    puts "codes clean: $codes_clean"
+    converter::report raw_error_lsb [measure::endpoint_error $converter::ideal $codes_raw]
+    converter::report run_minutes [dict get $usage minutes] %.1f
+    converter::report cpu_minutes_per_us [converter::cpu_per_us $usage [dict get $options stop]] %.2f
+    exit 0
+}
+
+set codes_ripple [converter::codes $options $samples_ripple]
 set shift 0
 foreach a $codes_clean b $codes_ripple {
     set shift [expr {max($shift, abs($a - $b))}]

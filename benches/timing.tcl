@@ -16,7 +16,7 @@ set level [converter::centre 136 [dict get $options vref]]
 set schedule [lrepeat $periods $level]
 set body [dict create \
     name      timing \
-    options   [converter::options] \
+    options   [converter::transient_options] \
     vinp      [converter::pwl_text [converter::input_pwl $schedule 0 1 0.55]] \
     vinn      [converter::pwl_text [converter::input_pwl $schedule 0 -1 0.55]] \
     ripple    "dc 0" \

@@ -7,10 +7,12 @@ CORNER     ?= tt
 
 .PHONY: test-mdac ota-gain crossed
 
-# post scripts of mdac1_settle and the loop benches on small data files, about 3 s
+# post scripts of mdac1_settle and the loop benches on small data files, and
+# the rail-start bench's figures, about 3 s
 test-mdac:
 	tclsh tests/mdac1_post.test
 	tclsh tests/loop_post.test
+	tclsh tests/mdac1_cmfb.test
 
 # OTA gain at zero and full swing at one corner, not part of CI:
 # make ota-gain CORNER=ss_hot
