@@ -38,13 +38,13 @@ unit:
 	tclsh tests/plot.test
 
 # The tests, side by side with each one's output kept together, and every
-# configuration run whole all start at once. The tests' make is called by name,
-# not as $(MAKE), so that `make -n test` starts no sign-off. The first configuration prints as
+# configuration run whole all start at once. The first configuration prints as
 # it goes; the tests and the other configurations print when it ends. The
 # pending list is printed whatever the verdicts, before the status is passed
 # on. signoff takes more workers than the machine has cores, so the fourteen
 # whole-converter runs start together instead of in two waves that leave cores
-# idle.
+# idle. The tests' make is called by name, not as $(MAKE), so that
+# `make -n test` starts no sign-off.
 SIGNOFF_JOBS := 16
 TESTS        := unit test-logic test-comparator test-mdac test-blocks test-flow
 FIRST        := $(firstword $(CONFIGS))

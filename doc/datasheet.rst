@@ -369,7 +369,7 @@ Section 4.2.
      - 50 mVpp, 3.1 MHz square on vdda, coefficients loaded through the chain
      - 1 LSB
      -
-     - 0 LSB (every corner); 1 LSB in mismatch sample 1, which no row judges
+     - 0 LSB (every corner)
      - CI run, static
    * - Model SNDR after calibration
      - 9.956 MHz at 0.98 of full scale, 4096 points
@@ -381,8 +381,7 @@ Section 4.2.
      - 16 DC inputs, same loaded coefficients
      - 1 LSB
      -
-     - 1 LSB (ss_cold); 0 at tt, ss_hot and ff_cold; 1 LSB in each mismatch
-       sample, which no row judges
+     - 1 LSB (ss_cold); 0 at tt, ss_hot and ff_cold
      - CI run, static
    * - Logic bench
      - failed checks
@@ -771,11 +770,12 @@ corner in about two minutes. The static bench runs the same block runs beside
 its transient and converts its 16 inputs in the model with the coefficients
 that it loads through the chain, and the largest difference between the
 model's codes and the transistors' is the model-agreement row. In a mismatch
-sample the block runs take the sample's seed but instantiate other devices
-than the whole converter, so they draw a mismatch of their own, and the
-model and the transistors of one sample do not share a draw. The agreement
-row is judged at the four corners, and the samples' figures (1 LSB in each
-of the three in the CI run) are printed only.
+sample the block runs would take the sample's seed but instantiate other
+devices than the whole converter, so they would draw a mismatch of their own,
+and the model and the transistors of one sample would not share a draw. The
+agreement row is therefore judged at the four corners only. A mismatch sample
+of the static bench converts its 16 inputs once, clean, for the raw-code row,
+without the ripple pass, the block runs and the model.
 
 .. image:: model_spectrum.png
    :width: 480px

@@ -257,3 +257,14 @@ each was closed or stands in signoff/pending.
        0.125 ns (doc/failures/converter_clock_receiver_nan.md).
      - raw_codes, calibrated_codes and power at ff_cold; clock-source in
        tests/converter.test
+   * - T10
+     - The CI run of commit 8e0c89f took 123.9 minutes against the limit of
+       120, with the figures of a run of 85 minutes, on a machine that gave
+       about a third less per core.
+     - serious
+     - The whole-converter transients factor with KLU, a static mismatch
+       sample converts its inputs once, clean, mdac1_cmfb runs both rail
+       starts at once, and the tests and signoff/mdac1.toml run beside the
+       converter's sign-off. A looser charge tolerance moved the calibrated
+       codes and was not taken (doc/failures/ci_time_slow_host.md).
+     - the elapsed time printed by .ci/run; ci_time_aim in signoff/pending

@@ -75,7 +75,7 @@ ss_hot, ss_cold and ff_cold.
 | calibrated codes, every corner | <= 2 LSB | | 0.6 LSB (tt, ss_hot, ss_cold; 0 at ff_cold) | met |
 | calibrated codes, 3 mismatch samples at tt | <= 1 LSB | | 1.0 LSB (sample 1) | met, no margin |
 | calibrated full-scale gain, every corner | within +-3 % (own row) | | -0.42 % (tt, ss_hot, ss_cold; 0 at ff_cold); -1.25 % in sample 1 | met |
-| code shift under 50 mVpp ripple, coefficients loaded through the chain | <= 1 LSB | | 0 LSB at every corner; 1 LSB in mismatch sample 1, which no row judges | met |
+| code shift under 50 mVpp ripple, coefficients loaded through the chain | <= 1 LSB | | 0 LSB at every corner | met |
 | analog and clock power | <= 12 mW | | 1.34 mW at tt (1.10 to 1.57 mW over the corners) | met |
 | model SNDR after calibration, tone near Nyquist | >= 46 dB (stretch 48) | | 48.80 dB (ss_cold), from block runs with stage 1 extracted | met, stretch met |
 | model codes against transistor codes, 16 inputs | <= 1 LSB | | 1 LSB (ss_cold), 0 at the other corners | met, no margin at ss_cold |
@@ -93,14 +93,19 @@ fractional weights, which can move a code centre by up to about 1.5 LSB
 
 Simulation time. The static bench holds the clock for 520 ns while the chain
 shifts in, then runs 45 periods (2.775 us in all), with its block runs for the
-model beside it in a second process; the calibrate bench runs 66 periods
-(3.3 us). In the CI run, with the 14 whole-converter runs, the block and model
-benches and the flow sharing eight cores, a static run took 47.4 to 50.9
-minutes and a calibrate run 55.4 to 57.2 minutes. By hand at tt, alone with
-two other jobs, the static bench took 19.7 minutes. The spec group took
-4340 s, and the whole of .ci/run 85 min 09 s on eight cores, against an aim
-of 95 minutes and a limit of 120. (The CI run of commit 4f386c0 took 96 min
-44 s, with `make model-yield` on two of the cores for its first hour.)
+model beside it in a second process. In a mismatch sample it stops after the
+clean pass, at 27 periods, without the block runs. The calibrate bench runs 66
+periods (3.3 us). Both factor their matrix with KLU. In the CI run of commit
+cd9dee7, with the 14 whole-converter runs, the block and model benches and the
+flow sharing eight cores, a static run took 58.0 to 60.3 minutes (43.2 to 44.2
+in a mismatch sample), a calibrate run 67.9 to 70.3 minutes and the spec group
+5865 s, with the same figures as the CI run of commit 89b7545. That run ended
+in ERROR because mdac1_settle passed its time-out while runs by hand shared
+the cores (doc/failures/settle_bench_timeout.md). The CI run of commit 89b7545
+took 85 min 09 s in all, and that of commit 8e0c89f, on a slower machine,
+123 min 54 s (doc/failures/ci_time_slow_host.md), against a limit of 120 and
+the specification's aim of 30 minutes, which is not met (ci_time_aim in
+signoff/pending).
 
 ## Tools
 
