@@ -96,16 +96,16 @@ shifts in, then runs 45 periods (2.775 us in all), with its block runs for the
 model beside it in a second process. In a mismatch sample it stops after the
 clean pass, at 27 periods, without the block runs. The calibrate bench runs 66
 periods (3.3 us). Both factor their matrix with KLU. In the CI run of commit
-cd9dee7, with the 14 whole-converter runs, the block and model benches and the
-flow sharing eight cores, a static run took 58.0 to 60.3 minutes (43.2 to 44.2
-in a mismatch sample), a calibrate run 67.9 to 70.3 minutes and the spec group
-5865 s, with the same figures as the CI run of commit 89b7545. That run ended
-in ERROR because mdac1_settle passed its time-out while runs by hand shared
-the cores (doc/failures/settle_bench_timeout.md). The CI run of commit 89b7545
-took 85 min 09 s in all, and that of commit 8e0c89f, on a slower machine,
-123 min 54 s (doc/failures/ci_time_slow_host.md), against a limit of 120 and
-the specification's aim of 30 minutes, which is not met (ci_time_aim in
-signoff/pending).
+e578dad, with the 14 whole-converter runs, the block and model benches and the
+flow sharing eight cores, a static run took 50.0 to 52.3 minutes (37.4 to 37.9
+in a mismatch sample) and a calibrate run 58.5 to 60.6 minutes. The spec group
+took 4997 s, the planted faults 518 s and the whole of .ci/run 92 min 05 s,
+with the same figures as the CI run of commit 89b7545 (85 min 09 s), against a
+limit of 120 and the specification's aim of 30 minutes, which is not met
+(ci_time_aim in signoff/pending). The CI run of commit 8e0c89f took 123 min
+54 s on a slower machine (doc/failures/ci_time_slow_host.md), and that of
+commit cd9dee7 lost the settling rows to a time-out
+(doc/failures/settle_bench_timeout.md).
 
 ## Tools
 

@@ -37,7 +37,7 @@ from 14.4 to 23.7 mV and the calibrated codes by up to 2 (cal_error_lsb 1.2
 against 0.6), and four static codes by one, so the charge tolerance stays at
 its default. On the comparator bench (three mismatch samples at each corner)
 it moved both ends of the low threshold's range at ss_hot by 1 mV and the
-decision delay by 2 to 3 %, so that bench keeps its options too.
+decision delay by 1 to 3 %, so that bench keeps its options too.
 
 What was taken:
 
@@ -50,3 +50,9 @@ What was taken:
   group.
 - `make test` starts the unit tests and signoff/mdac1.toml beside
   signoff/bripipe.toml, which used to wait for them.
+
+The CI run of commit e578dad took 92 min 05 s with every figure of the run
+of 89b7545: the spec group 4997 s and the planted faults 518 s, on a machine
+that ran a static run in 50.0 to 52.3 minutes. The margin to 120 minutes on a
+machine as slow as that of 8e0c89f is small, and the specification's aim of
+30 minutes stays unmet (ci_time_aim in signoff/pending).

@@ -18,3 +18,5 @@ same limit.
 mdac1_settle takes 60 minutes, mdac1_cmfb 40 and the flow 45, about twice
 their longest runs in CI, as the whole-converter benches already do. No run
 by hand shares the cores with a CI run that is timed.
+In the CI run of commit e578dad, with nothing else on the machine, every
+settling run finished and the run passed in 92 min 05 s.
