@@ -284,5 +284,6 @@ while k < 20
 end
 echo "cm_1us_v = $&cm_1us"
 echo "settle_periods = $&settled"
+rusage time
 .endc
 .end

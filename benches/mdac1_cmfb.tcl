@@ -2,9 +2,10 @@
 # mdac1_cmfb.tcl  both rail starts of stage 1, side by side
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] blocks.tcl]
+
 namespace eval cmfb {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable vcm  0.55
+    variable vcm 0.55
 }
 
 # ------------------------------------------------------------------------------
@@ -69,61 +70,39 @@ proc cmfb::worst {starts} {
 # ------------------------------------------------------------------------------
 # run
 # ------------------------------------------------------------------------------
-# The two transients run as two ngspice processes at once, so the bench takes
-# the time of one start. Each pipeline is opened for writing because its output
-# goes to a log, and close waits for it. Any error line, or a figure missing
-# from either log, fails the bench.
+# The two transients run as two ngspice processes at once, through the block
+# runs' runner, so the bench takes the time of one start. Any error line, a
+# missing analysis time or a figure missing from either log fails the bench.
 
 proc cmfb::main {} {
-    variable root
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} {
             error "$name is not set; the bench runs under signoff"
         }
     }
     set dir $::env(SIGNOFF_DIR)
-    set channel [open [file join $root benches mdac1_cmfb.sp] r]
+    set channel [open [file join $converter::root benches mdac1_cmfb.sp] r]
     set template [read $channel]
     close $channel
 
-    set here [pwd]
-    cd $dir
+    set decks {}
     foreach high {1 0} {
         set deck [file join $dir start_$high.sp]
         set channel [open $deck w]
         puts $channel [deck $template $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $high]
         close $channel
-        set runs($high) [open |[list ngspice -b $deck >& [file join $dir start_$high.log]] w]
+        lappend decks $high $deck
     }
-    set failures {}
-    foreach high {1 0} {
-        if {[catch {close $runs($high)} message]} {
-            lappend failures "start $high: [string trim $message]"
-        }
-    }
-    cd $here
+    set results [blocks::execute $decks]
 
     set starts {}
     foreach high {1 0} {
-        set log [file join $dir start_$high.log]
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-        set bad [regexp -all -inline -line {^.*(?:[Ee]rror|ERROR|aborted|[Tt]imestep too small|Unable to open).*$} $text]
-        if {[llength $bad]} {
-            lappend failures "start $high: [lrange $bad 0 4]; see $log"
-            continue
-        }
-        if {[catch {read_start $text} start]} {
-            lappend failures "start $high: $start; see $log"
-            continue
+        if {[catch {read_start [dict get $results $high text]} start]} {
+            error "mdac1_cmfb, start $high: $start; see [file join $dir start_$high.log]"
         }
         puts [format "start %d: cm at 1 us %.6f V, settled after %d periods" \
             $high [dict get $start cm] [dict get $start periods]]
         lappend starts $start
-    }
-    if {[llength $failures]} {
-        error "mdac1_cmfb failed: [join $failures {; }]"
     }
 
     set figures [worst $starts]
